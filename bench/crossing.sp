@@ -1,0 +1,39 @@
+lvds_tx switch-gate crossing against the equal dead-time point
+.include ../netlist/lvds_tx.spice
+.param ctrace=2p
+.include fixture.spice
+vensrc ensrc 0 {vdd}
+vdatasrc datasrc 0 pulse(0 {vdd} 20n 100p 100p 0.9n 2n)
+
+.tran 1p 27n 0 2p
+
+.control
+save v(vdd) v(xdut.a) v(xdut.b) v(xdut.xbridge.top) v(xdut.xbridge.bot) v(datasrc)
+save @m.xdut.xbridge.xmp1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbridge.xmn2.msky130_fd_pr__nfet_01v8[vth]
+run
+
+* all four switches are off between bot + vtn and top - |vtp|, with the body effect of the moment
+let gate_diff = v(xdut.a) - v(xdut.b)
+let middle = (v(xdut.xbridge.top) - abs(@m.xdut.xbridge.xmp1.msky130_fd_pr__pfet_01v8[vth]) + v(xdut.xbridge.bot) + @m.xdut.xbridge.xmn2.msky130_fd_pr__nfet_01v8[vth])/2
+meas tran target_v find middle at=25.9n
+meas tran supply_v find v(vdd) at=25.9n
+let target_frac = target_v/supply_v
+
+* third rising and third falling data edge
+meas tran t_rise when gate_diff=0 fall=3
+meas tran t_fall when gate_diff=0 rise=3
+meas tran cross_rise_v find v(xdut.a) at=$&t_rise
+meas tran cross_fall_v find v(xdut.a) at=$&t_fall
+let cross_rise_error = (cross_rise_v - target_v)/supply_v
+let cross_fall_error = (cross_fall_v - target_v)/supply_v
+
+* time between a and b passing the target, for each edge direction
+meas tran a_down when v(xdut.a)=$&target_v fall=3
+meas tran b_up when v(xdut.b)=$&target_v rise=3
+meas tran a_up when v(xdut.a)=$&target_v rise=3
+meas tran b_down when v(xdut.b)=$&target_v fall=3
+let skew_rise_ps = 1e12*(a_down - b_up)
+let skew_fall_ps = 1e12*(a_up - b_down)
+print target_frac cross_rise_error cross_fall_error skew_rise_ps skew_fall_ps
+quit
+.endc

@@ -1,0 +1,48 @@
+lvds_tx static levels and headroom in both data states
+.include ../netlist/lvds_tx.spice
+.param ctrace=2p
+.include fixture.spice
+vensrc ensrc 0 {vdd}
+vdatasrc datasrc 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
+
+.tran 0.1n 600n 0 1n
+
+.control
+save v(vdd) v(outp) v(outn) v(xdut.vctrl) v(xdut.xbridge.top) v(xdut.xbridge.bot) v(xdut.xbridge.tail) v(xdut.xota.tail)
+save @m.xdut.xbridge.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xbridge.xmnt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbridge.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+run
+
+* headroom of each saturated device
+let mpt_sat = v(vdd) - v(xdut.xbridge.top) - abs(@m.xdut.xbridge.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_sat = v(xdut.xbridge.tail) - @m.xdut.xbridge.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_sat = v(xdut.xbridge.bot) - v(xdut.xbridge.tail) - @m.xdut.xbridge.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
+let vctrl_hi = v(vdd) - v(xdut.vctrl) - abs(@m.xdut.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vctrl_lo = v(xdut.vctrl) - v(xdut.xota.tail) - @m.xdut.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let high_drop = v(xdut.xbridge.top) - max(v(outp), v(outn))
+
+* data high, then data low
+foreach when 290n 590n
+  meas tran outp_at find v(outp) at=$when
+  meas tran outn_at find v(outn) at=$when
+  meas tran vctrl_at find v(xdut.vctrl) at=$when
+  meas tran bot_v find v(xdut.xbridge.bot) at=$when
+  meas tran mpt_at find mpt_sat at=$when
+  meas tran tail_at find tail_sat at=$when
+  meas tran cascode_at find cascode_sat at=$when
+  meas tran hi_at find vctrl_hi at=$when
+  meas tran lo_at find vctrl_lo at=$when
+  meas tran drop_at find high_drop at=$when
+  let vdiff_mv = 1000*abs(outp_at - outn_at)
+  let vcm_v = (outp_at + outn_at)/2
+  let vctrl_v = vctrl_at
+  let mpt_sat_margin_mv = 1000*mpt_at
+  let tail_margin_mv = 1000*min(tail_at, cascode_at)
+  let vctrl_hi_margin_mv = 1000*hi_at
+  let vctrl_lo_margin_mv = 1000*lo_at
+  let mp_drop_mv = 1000*drop_at
+  print vdiff_mv vcm_v vctrl_v mpt_sat_margin_mv tail_margin_mv vctrl_hi_margin_mv vctrl_lo_margin_mv mp_drop_mv
+end
+quit
+.endc

@@ -1,0 +1,17 @@
+lvds_tx prbs7 eye at rate
+.include ../netlist/lvds_tx.spice
+.param rate=1e9 ctrace=2p tedge=100p
+.include fixture.spice
+.include prbs7_source.spice
+vensrc ensrc 0 {vdd}
+
+.meas tran bit_period param='1/rate'
+.tran 5p 150n 0 5p
+.save v(outp) v(outn) v(vdd) i(vsup)
+
+.control
+set filetype=binary
+run
+write prbs.raw v(outp) v(outn) v(vdd) i(vsup)
+quit
+.endc

@@ -1,0 +1,85 @@
+"""Figures that the prbs and enable benches print after ngspice, from the run's raw file.
+
+Run by signoff as a post script in the project root: python3 -m lvds_tx.post BENCH
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import eye, prbs, raw
+
+SETTLE_BAND = 25e-3
+
+
+def logged(folder, name):
+    """A value that the deck printed as 'name = number' in run.log. Exactly one must be there."""
+    text = (folder / "run.log").read_text(errors="replace")
+    found = re.findall(rf"(?mi)^\s*{name}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise eye.MeasureError(f"run.log holds {len(found)} values of {name}, and one is needed")
+    return float(found[0])
+
+
+def vector(waves, name):
+    if name not in waves:
+        raise eye.MeasureError(f"the raw file has no vector {name}; it has {sorted(waves)}")
+    return np.real(waves[name])
+
+
+def prbs_figures(folder):
+    waves = raw.read(folder / "prbs.raw")
+    time = vector(waves, "time")
+    outp, outn = vector(waves, "v(outp)"), vector(waves, "v(outn)")
+    period = logged(folder, "bit_period")
+    first, bits = prbs.measured()
+    result = eye.eye(time, outp - outn, bits, first, period)
+    start, stop = first * period, (first + len(bits)) * period
+    return {
+        "power_mw": eye.average(time, -vector(waves, "v(vdd)") * vector(waves, "i(vsup)"), start, stop) * 1e3,
+        "eye_mv": result.height * 1e3,
+        "vcm_ripple_mv": eye.ripple(time, (outp + outn) / 2, start, stop) * 1e3,
+        "bit_errors": result.errors,
+        "eye_phase_ps": result.centre * 1e12,
+    }
+
+
+def enable_figures(folder):
+    waves = raw.read(folder / "enable.raw")
+    time = vector(waves, "time")
+    enable = vector(waves, "v(en)")
+    swing = enable.max() - enable.min()
+    if swing < 0.5:
+        raise eye.MeasureError("EN never switches in the run")
+    rising = np.flatnonzero((enable[:-1] < enable.min() + swing / 2) & (enable[1:] >= enable.min() + swing / 2))
+    if len(rising) != 1:
+        raise eye.MeasureError(f"EN rises {len(rising)} times, and one rise is needed")
+    event = time[rising[0]]
+    vcm = (vector(waves, "v(outp)") + vector(waves, "v(outn)")) / 2
+    settle, final = eye.settle_time(time, vcm, event, SETTLE_BAND)
+    return {"settle_ns": settle * 1e9, "vcm_final_v": final}
+
+
+BENCHES = {"prbs": prbs_figures, "enable": enable_figures}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m lvds_tx.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except (eye.MeasureError, raw.RawError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,15 @@
+* lvds_tx top level
+
+.include lvds_bias.spice
+.include lvds_predriver.spice
+.include lvds_bridge.spice
+.include lvds_divider.spice
+.include lvds_ota.spice
+
+.subckt lvds_tx VDD VSS EN DATA VREF IBIAS OUTP OUTN
+xbias VDD VSS IBIAS EN ENBUF VBN VBNC VBO lvds_bias
+xpredriver VDD VSS DATA A B lvds_predriver
+xbridge VDD VSS VCTRL A B OUTP OUTN VBN VBNC lvds_bridge
+xdivider OUTP OUTN VCMS VSS lvds_divider
+xota VDD VSS VCMS VREF VCTRL OUTP OUTN VBO ENBUF lvds_ota
+.ends lvds_tx
