@@ -3,17 +3,23 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables prbs-source sim test pytest signoff clean
+.PHONY: all setup tables sizing prbs-source sim test pytest signoff clean
 
 all: tables
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 tables:
 	cd sizing && $(PYTHON) gmid.py --jobs $(JOBS) && $(PYTHON) delay.py --jobs $(JOBS)
 
+sizing: tables
+	cd sizing && $(PYTHON) bridge.py && $(PYTHON) ota.py && $(PYTHON) predriver.py
+
 prbs-source:
 	$(PYTHON) bench/prbs7.py
 
-sim: tables
+sim: setup
 	signoff sim signoff/lvds_tx.toml prbs --corner tt
 
 pytest:
@@ -28,7 +34,7 @@ signoff:
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: tables pytest signoff
+test: setup sizing pytest signoff
 
 clean:
 	rm -rf build
