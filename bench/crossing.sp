@@ -35,5 +35,16 @@ meas tran b_down when v(xdut.b)=$&target_v fall=3
 let skew_rise_ps = 1e12*(a_down - b_up)
 let skew_fall_ps = 1e12*(a_up - b_down)
 print target_frac cross_rise_error cross_fall_error skew_rise_ps skew_fall_ps
+
+* switch-gate edges, 20 to 80 percent
+let low_level = 0.2*supply_v
+let high_level = 0.8*supply_v
+meas tran a_fall_s trig v(xdut.a) val=$&high_level fall=3 targ v(xdut.a) val=$&low_level fall=3
+meas tran a_rise_s trig v(xdut.a) val=$&low_level rise=3 targ v(xdut.a) val=$&high_level rise=3
+meas tran b_fall_s trig v(xdut.b) val=$&high_level fall=3 targ v(xdut.b) val=$&low_level fall=3
+meas tran b_rise_s trig v(xdut.b) val=$&low_level rise=3 targ v(xdut.b) val=$&high_level rise=3
+let gate_edge_min_ps = 1e12*min(min(a_fall_s, a_rise_s), min(b_fall_s, b_rise_s))
+let gate_edge_max_ps = 1e12*max(max(a_fall_s, a_rise_s), max(b_fall_s, b_rise_s))
+print gate_edge_min_ps gate_edge_max_ps
 quit
 .endc
