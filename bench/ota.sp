@@ -16,10 +16,10 @@ ibo vdd vbo 50u
 xmbo vbo vbo 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * stand-in for lvds_bridge, held in the data-high state
-* top source and switches are kit devices of the planned size, the tail is an ideal 3.5 mA sink
-xmpt bridge_top vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=50 ad=145 as=145 pd=1029 ps=1029
-xmp1 outp 0 bridge_top vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=20 ad=116 as=116 pd=811.6 ps=811.6
-xmp2 outn vdd bridge_top vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=20 ad=116 as=116 pd=811.6 ps=811.6
+* top source and switches are kit devices of the bridge's size, the tail is an ideal 3.5 mA sink
+xmpt bridge_top vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2000 l=0.5 nf=100 ad=580 as=580 pd=4058 ps=4058
+xmp1 outp 0 bridge_top vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=145 as=145 pd=1029 ps=1029
+xmp2 outn vdd bridge_top vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=145 as=145 pd=1029 ps=1029
 xmn1 outp 0 bot 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
 xmn2 outn vdd bot 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
 itail bot 0 3.5m

@@ -14,9 +14,9 @@ xdut vdd 0 data a b lvds_predriver
 vtop top 0 {vdd-0.25}
 vbot bot 0 0.8
 vout out 0 1.2
-xmpa out a top vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=116 as=116 pd=823.2 ps=823.2
+xmpa out a top vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=145 as=145 pd=1029 ps=1029
 xmna out a bot 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
-xmpb out b top vdd sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=116 as=116 pd=823.2 ps=823.2
+xmpb out b top vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=145 as=145 pd=1029 ps=1029
 xmnb out b bot 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
 
 bdiff diff 0 v=v(a)-v(b)
@@ -33,13 +33,13 @@ bdiff diff 0 v=v(a)-v(b)
 * mid-swing skew, A minus B
 .meas tran ta_rise when v(a)='vdd/2' fall=3
 .meas tran tb_rise when v(b)='vdd/2' rise=3
-.meas tran skew_rise_ps param='(ta_rise-tb_rise)*1e12'
+.meas tran mid_skew_rise_ps param='(ta_rise-tb_rise)*1e12'
 .meas tran ta_fall when v(a)='vdd/2' rise=3
 .meas tran tb_fall when v(b)='vdd/2' fall=3
-.meas tran skew_fall_ps param='(ta_fall-tb_fall)*1e12'
+.meas tran mid_skew_fall_ps param='(ta_fall-tb_fall)*1e12'
 
 * path mismatch, the part of the skew common to both edges
-.meas tran skew_path_ps param='(skew_rise_ps+skew_fall_ps)/2'
+.meas tran skew_path_ps param='(mid_skew_rise_ps+mid_skew_fall_ps)/2'
 
 * edges, 20 to 80 %
 .meas tran a_fall_s trig v(a) val='0.8*vdd' fall=3 targ v(a) val='0.2*vdd' fall=3
