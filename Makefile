@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables sizing prbs-source sim test pytest signoff clean
+.PHONY: all setup tables sizing prbs-source sim test pytest signoff crossings clean
 
 all: tables
 
@@ -35,6 +35,17 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 test: setup sizing pytest signoff
+
+# crossings that the signoff corners omit, outside CI; results in doc/crossings.rst
+CROSSINGS := "ss_cold --at temp=105" "ff_hot --at vdd=1.71"
+PASSIVES := ff_hot_high_passives ss_cold_low_passives
+crossings: setup
+	@status=0; for point in $(CROSSINGS); do for bench in dc prbs stab enable crossing; do \
+	  signoff sim signoff/lvds_tx.toml $$bench --corner $$point --samples 0 --out build/crossings/$$bench || status=1; \
+	done; done; \
+	for point in $(PASSIVES); do for bench in dc prbs stab enable; do \
+	  signoff sim bench/passives.toml $$bench --corner $$point --samples 0 --out build/crossings/passives_$$bench || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

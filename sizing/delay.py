@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
 """Inverter switching threshold and delay tables from ngspice transients, one CSV per corner in build/tables."""
 
-import argparse
-import csv
-from concurrent.futures import ThreadPoolExecutor
-
 import kit
 
 RATIOS = [1.0, 1.5, 2.0, 2.5, 3.0, 4.0, 6.0]
@@ -72,22 +68,11 @@ def table(corner):
             vm = found[f"vm{index}"]
             rows.append([ratio, fanout, round(vm, 4), round(vm / vdd, 4)] +
                         [round(found[name] * 1e12, 2) for name in names[1:]])
-    path = kit.BUILD / f"delay_{corner}.csv"
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        writer.writerows(rows)
-    return path
+    return kit.write_table(f"delay_{corner}.csv", COLUMNS, rows)
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=4)
-    args = parser.parse_args()
-    kit.BUILD.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(args.jobs) as pool:
-        for path in pool.map(table, kit.CORNERS):
-            print(f"wrote {path.relative_to(kit.ROOT)}")
+    kit.build_all(table, [(corner,) for corner in kit.CORNERS])
 
 
 if __name__ == "__main__":

@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
 """gm/ID tables from ngspice DC sweeps, one CSV per device and corner in build/tables."""
 
-import argparse
-import csv
-from concurrent.futures import ThreadPoolExecutor
-
 import numpy as np
 
 import kit
@@ -44,7 +40,6 @@ def table(device, corner):
     folder = kit.BUILD / "runs" / f"gmid_{device}_{corner}"
     kit.run(deck(device, corner), folder)
     sign = kit.DEVICES[device]["polarity"]
-    count = len(LENGTHS[device])
     rows = []
     for step, vds in enumerate(VDS):
         data = np.loadtxt(folder / f"sweep{step}.txt")
@@ -61,24 +56,14 @@ def table(device, corner):
                              abs(gm[point]) / max(abs(gds[point]), 1e-15), abs(vth[point]), abs(vdsat[point]),
                              vgs[point] - abs(vth[point]), cap / WIDTH * 1e15,
                              abs(gm[point]) / (2 * np.pi * max(cap, 1e-18)) / 1e9])
-    path = kit.BUILD / f"gmid_{device}_{corner}.csv"
-    with path.open("w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(COLUMNS)
-        writer.writerows([[f"{value:.6g}" if isinstance(value, float) else value for value in row] for row in rows])
-    assert count and rows, f"empty table for {device} at {corner}"
-    return path
+    if not rows:
+        raise RuntimeError(f"empty table for {device} at {corner}")
+    return kit.write_table(f"gmid_{device}_{corner}.csv", COLUMNS,
+                           [[f"{value:.6g}" if isinstance(value, float) else value for value in row] for row in rows])
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--jobs", type=int, default=4)
-    args = parser.parse_args()
-    kit.BUILD.mkdir(parents=True, exist_ok=True)
-    jobs = [(device, corner) for device in kit.DEVICES for corner in kit.CORNERS]
-    with ThreadPoolExecutor(args.jobs) as pool:
-        for path in pool.map(lambda job: table(*job), jobs):
-            print(f"wrote {path.relative_to(kit.ROOT)}")
+    kit.build_all(table, [(device, corner) for device in kit.DEVICES for corner in kit.CORNERS])
 
 
 if __name__ == "__main__":

@@ -1,9 +1,12 @@
 """Corner headers and an ngspice runner shared by the sizing sweeps."""
 
+import argparse
+import csv
 import os
 import re
 import subprocess
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -88,3 +91,23 @@ def run(deck, folder=None):
     if done.returncode or bad:
         raise RuntimeError(f"ngspice failed in {folder}: {bad[:3] or done.returncode}")
     return folder, log
+
+
+def write_table(name, columns, rows):
+    path = BUILD / name
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(columns)
+        writer.writerows(rows)
+    return path
+
+
+def build_all(function, jobs):
+    """Run function on each job, a few at a time, as --jobs asks."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args()
+    BUILD.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(args.jobs) as pool:
+        for path in pool.map(lambda job: function(*job), jobs):
+            print(f"wrote {path.relative_to(ROOT)}")
