@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables sizing prbs-source sim test pytest signoff crossings clean
+.PHONY: all setup tables sizing prbs-source sim plots test pytest signoff crossings clean
 
 all: tables
 
@@ -21,6 +21,9 @@ prbs-source:
 
 sim: setup
 	signoff sim signoff/lvds_tx.toml prbs --corner tt
+
+plots: sim
+	$(PYTHON) -m lvds_tx.plot build/signoff/lvds_tx/spec/prbs/tt doc/prbs_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -28,7 +28,11 @@ The figures below are from `signoff run signoff/lvds_tx.toml` on this revision (
 | Bit errors, PRBS7 at 1 Gb/s | 0 | 0 | | every corner | schematic |
 | Model eye against transistors | at most 20 | not built | mV | | |
 
-The project's own rows (headroom of the top source, tail and OTA output, the disabled state, the switch-gate crossing and skew, the control-voltage kick at one data edge, and the slow and hot crossing at 1.71 V) are in `signoff/lvds_tx.toml` and are all met in the same run. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+![PRBS7 eye and common mode at tt](doc/prbs_tt.png)
+
+The plot above is made by `make plots` from the prbs run at tt (schematic, 2 pF of trace): the differential eye folded over two bits, and the common mode over the judged PRBS7 period.
+
+The project's own rows (headroom of the top source, tail and OTA output, the disabled state, the switch-gate crossing and skew, the control-voltage kick at one data edge, and the slow and hot crossing at 1.71 V) are in `signoff/lvds_tx.toml` and are all met in the same run. What is not met or not built yet is listed in `signoff/pending`, which CI prints. The crossings that the signoff corners omit (slow and hot, and fast and hot, at 1.71 V, and passive corners against the transistor corners) are run by `make crossings` outside CI, and their results are recorded in `doc/crossings.rst`.
 
 ## Set-up and use
 
@@ -47,7 +51,7 @@ The project needs these tools on PATH:
 |---|---|
 | ngspice 45 | every simulation, with the SKY130 models under `$PDK_ROOT` |
 | signoff | the project's sign-off. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. |
-| Python 3.11 with NumPy and pytest | sizing tables, the measurement code and its tests |
+| Python 3.11 with NumPy, pytest and Matplotlib | sizing tables, the measurement code, its tests and the plots |
 
 Raw files are read by `lvds_tx/raw.py`, a small NumPy reader of ngspice's binary and ASCII raw formats. spicelib was not tried. The reader was kept small, so that a truncated or garbled file fails with a clear error, which its tests check.
 
@@ -61,7 +65,7 @@ Raw files are read by `lvds_tx/raw.py`, a small NumPy reader of ngspice's binary
 | `lvds_tx/` | eye, ripple, bit-error, power and settling measurement, used by signoff as post scripts |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, with the project's own inputs in `tests/cases/` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes, the crossing results and the plots |
 
 ## Benches
 
