@@ -20,10 +20,10 @@ prbs-source:
 	$(PYTHON) bench/prbs7.py
 
 sim: setup
-	signoff sim signoff/lvds_tx.toml prbs --corner tt
+	signoff sim signoff/lvds_tx.toml prbs --corner tt --out build/sim
 
 plots: sim
-	$(PYTHON) -m lvds_tx.plot build/signoff/lvds_tx/spec/prbs/tt doc/prbs_tt.png
+	$(PYTHON) -m lvds_tx.plot build/sim/spec/prbs/tt doc/prbs_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
