@@ -12,7 +12,7 @@ Top source at L = 0.35 um
    105 C, but VCTRL at ff_hot then sat only 79 mV below VDD - 0.2 V. No width met both, because the
    lvt device's V_dsat rises steeply when hot. At L = 0.5 um the threshold is higher and a
    2000/0.5 um device meets both (82 mV of margin at ss 1.71 V 105 C, VCTRL 164 mV inside the
-   OTA's range at ff_hot). Its gate is about 4 pF, twice the plan's, and the loop was rechecked
+   OTA's range at ff_hot). Its gate is about 4 pF, twice the first estimate, and the loop was rechecked
    with it (phase margin 73.7 degrees or more).
 
 VBO current density 12 % low
