@@ -10,9 +10,8 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
-from . import eye, post, prbs, raw  # noqa: E402
+from . import eye, post, prbs  # noqa: E402
 
 
 def main(argv):
@@ -20,13 +19,8 @@ def main(argv):
         print(__doc__.strip(), file=sys.stderr)
         return 2
     folder, target = Path(argv[0]), Path(argv[1])
-    waves = raw.read(folder / "prbs.raw")
-    time = np.real(waves["time"])
-    outp, outn = np.real(waves["v(outp)"]), np.real(waves["v(outn)"])
-    period = post.logged(folder, "bit_period")
-    first, bits = prbs.measured()
-    result = eye.eye(time, outp - outn, bits, first, period)
-    start, stop = first * period, (first + len(bits)) * period
+    _, time, outp, outn, period, result, start, stop = post.prbs_run(folder)
+    bits = prbs.measured()[1]
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
 

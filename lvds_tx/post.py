@@ -30,7 +30,8 @@ def vector(waves, name):
     return np.real(waves[name])
 
 
-def prbs_figures(folder):
+def prbs_run(folder):
+    """Waves, bit period, eye and judged window of one prbs bench run."""
     waves = raw.read(folder / "prbs.raw")
     time = vector(waves, "time")
     outp, outn = vector(waves, "v(outp)"), vector(waves, "v(outn)")
@@ -38,6 +39,11 @@ def prbs_figures(folder):
     first, bits = prbs.measured()
     result = eye.eye(time, outp - outn, bits, first, period)
     start, stop = first * period, (first + len(bits)) * period
+    return waves, time, outp, outn, period, result, start, stop
+
+
+def prbs_figures(folder):
+    waves, time, outp, outn, period, result, start, stop = prbs_run(folder)
     return {
         "power_mw": eye.average(time, -vector(waves, "v(vdd)") * vector(waves, "i(vsup)"), start, stop) * 1e3,
         "eye_mv": result.height * 1e3,

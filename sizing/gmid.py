@@ -39,7 +39,6 @@ def deck(device, corner):
 def table(device, corner):
     folder = kit.BUILD / "runs" / f"gmid_{device}_{corner}"
     kit.run(deck(device, corner), folder)
-    sign = kit.DEVICES[device]["polarity"]
     rows = []
     for step, vds in enumerate(VDS):
         data = np.loadtxt(folder / f"sweep{step}.txt")
