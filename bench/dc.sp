@@ -5,21 +5,38 @@ lvds_tx static levels and headroom in both data states
 vensrc ensrc 0 {vdd}
 vdatasrc datasrc 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
 
+* replicas of one finger of each saturated device, biased by copies of the probed nets,
+* because extracted devices are renumbered and cannot be asked for their vdsat
+evdd rvdd 0 vdd 0 1
+evctrl rvctrl 0 xdut.vctrl 0 1
+etop rtop 0 xdut.xbridge.top 0 1
+etail rtail 0 xdut.xbridge.tail 0 1
+ebot rbot 0 xdut.xbridge.bot 0 1
+evbn rvbn 0 xdut.vbn 0 1
+evbnc rvbnc 0 xdut.vbnc 0 1
+emirror rmirror 0 xdut.xota.mirror 0 1
+eotatail rotatail 0 xdut.xota.tail 0 1
+evref rvref 0 vref 0 1
+xrmpt rtop rvctrl rvdd rvdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrmnt rtail rvbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrmnc rbot rvbnc rtail 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrm4 rvctrl rmirror rvdd rvdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrm2 rvctrl rvref rotatail 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 .tran 0.1n 600n 0 1n
 
 .control
 save v(vdd) v(outp) v(outn) v(xdut.vctrl) v(xdut.xbridge.top) v(xdut.xbridge.bot) v(xdut.xbridge.tail) v(xdut.xota.tail)
-save @m.xdut.xbridge.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xbridge.xmnt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbridge.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xrmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrmnt.msky130_fd_pr__nfet_01v8[vdsat] @m.xrmnc.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xrm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrm2.msky130_fd_pr__nfet_01v8[vdsat]
 run
 
 * headroom of each saturated device
-let mpt_sat = v(vdd) - v(xdut.xbridge.top) - abs(@m.xdut.xbridge.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tail_sat = v(xdut.xbridge.tail) - @m.xdut.xbridge.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
-let cascode_sat = v(xdut.xbridge.bot) - v(xdut.xbridge.tail) - @m.xdut.xbridge.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
-let vctrl_hi = v(vdd) - v(xdut.vctrl) - abs(@m.xdut.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let vctrl_lo = v(xdut.vctrl) - v(xdut.xota.tail) - @m.xdut.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let mpt_sat = v(vdd) - v(xdut.xbridge.top) - abs(@m.xrmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_sat = v(xdut.xbridge.tail) - @m.xrmnt.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_sat = v(xdut.xbridge.bot) - v(xdut.xbridge.tail) - @m.xrmnc.msky130_fd_pr__nfet_01v8[vdsat]
+let vctrl_hi = v(vdd) - v(xdut.vctrl) - abs(@m.xrm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let vctrl_lo = v(xdut.vctrl) - v(xdut.xota.tail) - @m.xrm2.msky130_fd_pr__nfet_01v8[vdsat]
 let high_drop = v(xdut.xbridge.top) - max(v(outp), v(outn))
 
 * data high, then data low
