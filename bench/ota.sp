@@ -1,28 +1,33 @@
 lvds_ota common-mode loop with a bridge stand-in
-
-.include ../netlist/lvds_divider.spice
 .include ../netlist/lvds_ota.spice
-
 .param ctrace=2p
 
 vdd vdd 0 {vdd}
-venbuf enbuf 0 {vdd}
+venbuf_source enbuf_source 0 {vdd}
+renbuf enbuf_source enbuf 50
 
 vref_source vref_source 0 1.2
 rref vref_source vref 50
 
-* vbo reference, same device family as lvds_bias
-ibo vdd vbo 50u
-xmbo vbo vbo 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* vbo reference at the tail's current density, 20 uA
+ibo vdd vbo 20u
+xmbo vbo vbo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* stand-in for lvds_bridge, held in the data-high state
-* top source and switches are kit devices of the bridge's size, the tail is an ideal 3.5 mA sink
+* lvds_bridge stand-in at its own sizes, held in the data-high state
 xmpt bridge_top vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2000 l=0.5 nf=100 ad=580 as=580 pd=4058 ps=4058
 xmp1 outp 0 bridge_top vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=145 as=145 pd=1029 ps=1029
 xmp2 outn vdd bridge_top vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=145 as=145 pd=1029 ps=1029
-xmn1 outp 0 bot 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
-xmn2 outn vdd bot 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=10 ad=58 as=58 pd=405.8 ps=405.8
-itail bot 0 3.5m
+xmn1 outp 0 bot 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2
+xmn2 outn vdd bot 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2
+xmnc bot vbnc tail 0 sky130_fd_pr__nfet_01v8 w=175 l=0.15 nf=70 ad=50.75 as=50.75 pd=390.6 ps=390.6
+xmnt tail vbn 0 0 sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=70 ad=101.5 as=101.5 pd=740.6 ps=740.6
+
+* tail bias as lvds_bias makes it, one reference unit of 50 uA
+ibias vdd vbn 50u
+xmc0 vbn vbnc reference 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmt0 reference vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ibnc vdd vbnc 45u
+xmbc vbnc vbnc 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output load
 rload outp outn 100
@@ -31,43 +36,26 @@ ctracep outp 0 {ctrace}
 cpadn outn 0 1p
 ctracen outn 0 {ctrace}
 
-* divider, current sensed on the outp side
-vsense outp outp_divider 0
-xdivider outp_divider outn vcms_divider 0 lvds_divider
+* lvds_divider stand-in, its two poly resistors
+xrp outp vcms_divider 0 sky130_fd_pr__res_high_po_0p35 l=20
+xrn outn vcms_divider 0 sky130_fd_pr__res_high_po_0p35 l=20
 
 * loop broken at the ota input for voltage injection
 vinject vcms vcms_divider dc 0 ac 1
-xota vdd 0 vcms vref vctrl outp outn vbo enbuf lvds_ota
+xdut vdd 0 vcms vref vctrl outp outn vbo enbuf lvds_ota
 
 .control
-save v(outp) v(outn) v(vctrl) v(vcms) v(vcms_divider) v(outp_divider) v(xota.tail) v(xota.mirror) v(bridge_top) i(vsense) v(vdd)
+save v(outp) v(outn) v(vctrl) v(vcms) v(vcms_divider) v(xdut.tail) v(xdut.mirror) v(bridge_top) v(vdd)
 op
 
 let vcm_v = (v(outp) + v(outn)) / 2
 let vcm_error_mv = 1000 * (vcm_v - 1.2)
 let vdiff_mv = 1000 * (v(outp) - v(outn))
 let vctrl_v = v(vctrl)
-let vdsat_out_p = abs(@m.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let vdsat_out_n = abs(@m.xota.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let vctrl_hi_margin_mv = 1000 * (v(vdd) - v(vctrl) - vdsat_out_p)
-let vctrl_lo_margin_mv = 1000 * (v(vctrl) - v(xota.tail) - vdsat_out_n)
-let diode_margin_mv = 1000 * (v(xota.mirror) - v(xota.tail) - abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
-let divider_kohm = (v(outp_divider) - v(vcms_divider)) / i(vsense) / 1000
-let gm1_us = 1e6 * @m.xota.xm1.msky130_fd_pr__nfet_01v8[gm]
-let gm_mirror_us = 1e6 * @m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[gm]
-let gm_top_ms = 1e3 * @m.xmpt.msky130_fd_pr__pfet_01v8_lvt[gm]
-let top_current_ma = 1e3 * abs(@m.xmpt.msky130_fd_pr__pfet_01v8_lvt[id])
-let mirror_farad = @m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[cgg] + @m.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[cgg] + abs(@m.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[cdd]) + abs(@m.xota.xm1.msky130_fd_pr__nfet_01v8[cdd]) + 5e-15
-let mirror_pole_hz = gm_mirror_us * 1e-6 / (2 * pi * mirror_farad)
+let mirror_v = v(xdut.mirror)
+let ota_tail_v = v(xdut.tail)
 let top_margin_mv = 1000 * (v(vdd) - v(bridge_top) - abs(@m.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-
-* pelgrom estimate for the pair (16/1) and mirror (8/0.5) with the kit vth coefficients
-let sigma_pair = sqrt(2) * 3.356e-3 / sqrt(16 * 1)
-let sigma_mirror = sqrt(2) * 10.89e-3 / sqrt(8 * 0.5)
-let offset_3sigma_mv = 3000 * sqrt(sigma_pair^2 + (sigma_mirror * gm_mirror_us / gm1_us)^2)
-
-print vcm_v vcm_error_mv vdiff_mv vctrl_v vctrl_hi_margin_mv vctrl_lo_margin_mv diode_margin_mv
-print divider_kohm gm1_us gm_mirror_us gm_top_ms top_current_ma top_margin_mv offset_3sigma_mv mirror_pole_hz
+print vcm_v vcm_error_mv vdiff_mv vctrl_v mirror_v ota_tail_v top_margin_mv
 
 ac dec 40 1 10g
 let loop = -v(vcms_divider) / v(vcms)

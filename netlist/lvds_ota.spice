@@ -19,9 +19,4 @@ xmpu VCTRL ENBUF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 * the loop crosses lower (9 to 15 MHz) because the top source's own output resistance holds its gain near 7
 xccp VCTRL OUTP sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
 xccn VCTRL OUTN sky130_fd_pr__cap_mim_m3_1 w=18.6 l=18.6
-
-* estimated wire load
-cwire_vctrl VCTRL VSS 50f
-* estimated wire load
-cwire_mirror mirror VSS 5f
 .ends lvds_ota
