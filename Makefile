@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables sizing prbs-source sim plots test pytest signoff crossings clean
+.PHONY: all setup tables sizing layout prbs-source sim plots layout-plot test pytest signoff crossings latch-effect clean
 
 all: tables
 
@@ -16,6 +16,17 @@ tables:
 sizing: tables
 	cd sizing && $(PYTHON) bridge.py && $(PYTHON) ota.py && $(PYTHON) predriver.py
 
+# one magic script a drawn block, run in build/layout, where it writes BLOCK.gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
+layout:
+	@mkdir -p build/layout; status=0; for block in $(BLOCKS); do \
+	  rm -f build/layout/$$block.gds; \
+	  (cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$$block.tcl </dev/null >$$block.log 2>&1); \
+	  if [ -s build/layout/$$block.gds ]; then echo "layout $$block: build/layout/$$block.gds"; grep -i "drop" build/layout/$$block.log || true; \
+	  else echo "layout $$block: no GDS written, see build/layout/$$block.log"; status=1; fi; \
+	done; exit $$status
+
 prbs-source:
 	$(PYTHON) bench/prbs7.py
 
@@ -24,6 +35,9 @@ sim: setup
 
 plots: sim
 	$(PYTHON) -m lvds_tx.plot build/sim/spec/prbs/tt doc/prbs_tt.png
+
+layout-plot: layout
+	$(PYTHON) -m lvds_tx.layout_plot doc/layout.png $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -37,18 +51,17 @@ signoff:
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-test: setup sizing pytest signoff
+test: setup sizing layout pytest signoff
 
 # crossings that the signoff corners omit, outside CI; results in doc/crossings.rst
-CROSSINGS := "ss_cold --at temp=105" "ff_hot --at vdd=1.71"
-PASSIVES := ff_hot_high_passives ss_cold_low_passives
-crossings: setup
-	@status=0; for point in $(CROSSINGS); do for bench in dc prbs stab enable crossing; do \
-	  signoff sim signoff/lvds_tx.toml $$bench --corner $$point --samples 0 --out build/crossings/$$bench || status=1; \
-	done; done; \
-	for point in $(PASSIVES); do for bench in dc prbs stab enable; do \
-	  signoff sim bench/passives.toml $$bench --corner $$point --samples 0 --out build/crossings/passives_$$bench || status=1; \
+CROSSINGS := sf fs ff_cold_high_supply ff_hot_high_passives ss_cold_low_passives
+crossings: setup layout
+	@status=0; for point in $(CROSSINGS); do for bench in dc prbs stab enable crossing kick; do \
+	  signoff sim bench/crossings.toml $$bench --corner $$point --samples 0 --out build/crossings/$$point/$$bench || status=1; \
 	done; done; exit $$status
+
+latch-effect: setup
+	bash bench/latch_effect.sh
 
 clean:
 	rm -rf build

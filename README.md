@@ -34,6 +34,19 @@ The plot above is made by `make plots` from the prbs run at tt (schematic, 2 pF 
 
 The project's own rows (headroom of the top source, tail and OTA output, the disabled state, the switch-gate crossing and skew, the control-voltage kick at one data edge, and the slow and hot crossing at 1.71 V) are in `signoff/lvds_tx.toml` and are all met in the same run. What is not met or not built yet is listed in `signoff/pending`, which CI prints. The crossings that the signoff corners omit (slow and hot, and fast and hot, at 1.71 V, and passive corners against the transistor corners) are run by `make crossings` outside CI, and their results are recorded in `doc/crossings.rst`.
 
+## Integration
+
+| Port | Connection |
+|---|---|
+| VDD, VSS | 1.71 to 1.98 V supply and ground |
+| VREF | 1.200 V common-mode reference, from a source of 50 Ω or less |
+| IBIAS | 50 µA into the bias mirror, from a current source to VDD |
+| EN | high enables the driver, low holds the outputs high-impedance and the supply current under 50 µA |
+| DATA | CMOS data at up to 1 Gb/s, high puts OUTP above OUTN |
+| OUTP, OUTN | 100 Ω differential load, 1 pF of pad and up to 5 pF of trace on each side |
+
+The ground of lvds_bias must be taken from the tail source bus of lvds_bridge, not from a separate VSS strap. The tail copies the reference unit in lvds_bias, and each millivolt of ground offset between the two moves the output current by about 1 %.
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the project's root:
