@@ -1,4 +1,4 @@
-* lvds_bias and lvds_bridge with a bench common-mode servo
+lvds_bridge static levels with lvds_bias and a bench common-mode servo
 
 .include ../netlist/lvds_bias.spice
 .include ../netlist/lvds_bridge.spice
@@ -10,9 +10,9 @@
 .param t_swap=1.2u
 .param t_off=2.1u
 
-* supplies, the ip's own current is read in vip
+* supplies, the bridge's own current is read in vbridge
 vsupply VDD 0 {vdd}
-vip VDD VDDIP 0
+vbridge VDD VDDBR 0
 vss VSS 0 0
 ibias VDD IBIAS 50u
 
@@ -26,8 +26,8 @@ vb BSRC VSS pwl(0 {vdd} {t_swap} {vdd} {t_swap+edge} 0)
 ra ASRC A 50
 rb BSRC B 50
 
-xbias VDDIP VSS IBIAS EN ENBUF VBN VBNC VBO lvds_bias
-xbridge VDDIP VSS VCTRL A B OUTP OUTN VBN VBNC lvds_bridge
+xbias VDD VSS IBIAS EN ENBUF VBN VBNC VBO lvds_bias
+xbridge VDDBR VSS VCTRL A B OUTP OUTN VBN VBNC lvds_bridge
 
 * load at each pad
 rload OUTP OUTN 100
@@ -45,68 +45,70 @@ cint INT VSS 10p
 gservo VSS INT cur='v(ENBUF) > 0.5*vdd ? 80u*((v(OUTP)+v(OUTN))/2 - v(REF)) : 0'
 bctrl VCTRL VSS v='v(ENBUF) > 0.5*vdd ? min(max(v(INT), 0), vdd) : vdd'
 
-.tran 20p 4u
+* replicas of one finger of each saturated device, biased by copies of the bridge nets,
+* because extracted devices are renumbered and cannot be asked for their vdsat
+evdd rvdd 0 VDDBR 0 1
+evctrl rvctrl 0 VCTRL 0 1
+etop rtop 0 xbridge.top 0 1
+etail rtail 0 xbridge.tail 0 1
+ebot rbot 0 xbridge.bot 0 1
+evbn rvbn 0 VBN 0 1
+evbnc rvbnc 0 VBNC 0 1
+xrmpt rtop rvctrl rvdd rvdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrmnt rtail rvbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrmnc rbot rvbnc rtail 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+.tran 1n 4u
 
 .control
-save v(VDD) v(OUTP) v(OUTN) v(VCTRL) v(xbridge.TOP) v(xbridge.BOT) v(xbridge.TAIL) i(vip)
-save @m.xbridge.xmnt.msky130_fd_pr__nfet_01v8[id] @m.xbridge.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xbridge.xmnc.msky130_fd_pr__nfet_01v8[vdsat] @m.xbridge.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xbias.xmbo.msky130_fd_pr__nfet_01v8[id]
+save v(VDDBR) v(OUTP) v(OUTN) v(VCTRL) v(xbridge.top) v(xbridge.bot) v(xbridge.tail) i(vbridge)
+save @m.xrmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrmnt.msky130_fd_pr__nfet_01v8[vdsat] @m.xrmnc.msky130_fd_pr__nfet_01v8[vdsat]
 run
 
-let vsup = v(VDD)
 let vcm = (v(OUTP) + v(OUTN))/2
 let vdiff = abs(v(OUTP) - v(OUTN))
-let tail = @m.xbridge.xmnt.msky130_fd_pr__nfet_01v8[id]
-let mptsat = v(VDD) - v(xbridge.TOP) - abs(@m.xbridge.xmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tsat = v(xbridge.TAIL) - @m.xbridge.xmnt.msky130_fd_pr__nfet_01v8[vdsat]
-let csat = v(xbridge.BOT) - v(xbridge.TAIL) - @m.xbridge.xmnc.msky130_fd_pr__nfet_01v8[vdsat]
-let dropp = v(xbridge.TOP) - v(OUTP)
-let dropn = v(xbridge.TOP) - v(OUTN)
-let vbo_density = @m.xbias.xmbo.msky130_fd_pr__nfet_01v8[id]/2
+let mptsat = v(VDDBR) - v(xbridge.top) - abs(@m.xrmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tsat = v(xbridge.tail) - @m.xrmnt.msky130_fd_pr__nfet_01v8[vdsat]
+let csat = v(xbridge.bot) - v(xbridge.tail) - @m.xrmnc.msky130_fd_pr__nfet_01v8[vdsat]
+let dropp = v(xbridge.top) - v(OUTP)
+let dropn = v(xbridge.top) - v(OUTN)
 
 * data high, then data low
 foreach state 1 2
   if $state = 1
     set when = 1.15u
+    let start = 1.1u
   else
     set when = 2.05u
+    let start = 2.0u
   end
-  meas tran s_vdd find vsup at=$when
   meas tran s_vdiff find vdiff at=$when
   meas tran s_vcm find vcm at=$when
   meas tran s_vctrl find v(VCTRL) at=$when
-  meas tran s_tail find tail at=$when
+  meas tran s_current avg i(vbridge) from=$&start to=$when
   meas tran s_mptsat find mptsat at=$when
   meas tran s_bot find v(xbridge.BOT) at=$when
   meas tran s_tsat find tsat at=$when
   meas tran s_csat find csat at=$when
   meas tran s_dropp find dropp at=$when
   meas tran s_dropn find dropn at=$when
-  meas tran s_vbo find vbo_density at=$when
   let vdiff_mv = s_vdiff*1000
-  let tail_ma = s_tail*1000
+  let bridge_ma = s_current*1000
   let mpt_sat_margin_mv = s_mptsat*1000
   let tail_margin_mv = 500*(s_tsat + s_csat - abs(s_tsat - s_csat))
   let mp_drop_mv = 500*(s_dropp + s_dropn - abs(s_dropp - s_dropn))
-  let vctrl_low_margin_mv = (s_vctrl - 0.45)*1000
-  let vctrl_high_margin_mv = (s_vdd - 0.2 - s_vctrl)*1000
-  let vbo_ua_per_um = s_vbo*1e6
   echo "vdiff_mv = $&vdiff_mv"
   echo "vcm_v = $&s_vcm"
   echo "vctrl_v = $&s_vctrl"
-  echo "tail_ma = $&tail_ma"
+  echo "bridge_ma = $&bridge_ma"
   echo "mpt_sat_margin_mv = $&mpt_sat_margin_mv"
   echo "bot_v = $&s_bot"
   echo "tail_margin_mv = $&tail_margin_mv"
   echo "mp_drop_mv = $&mp_drop_mv"
-  echo "vctrl_low_margin_mv = $&vctrl_low_margin_mv"
-  echo "vctrl_high_margin_mv = $&vctrl_high_margin_mv"
-  echo "vbo_ua_per_um = $&vbo_ua_per_um"
 end
 
 * disabled, once leakage has lifted the floating outputs to vdd
-meas tran s_idle avg i(vip) from=3.8u to=4u
+meas tran s_idle avg i(vbridge) from=3.8u to=4u
 let idle_ua = s_idle*1e6
 echo "idle_ua = $&idle_ua"
 quit

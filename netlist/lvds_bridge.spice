@@ -18,12 +18,4 @@ xmnc BOT VBNC TAIL VSS sky130_fd_pr__nfet_01v8 w=175 l=0.15 nf=70 ad=50.75 as=50
 * tail, 70 units of 5 um at 10 uA/um, the reference unit in lvds_bias
 xmnt TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=350 l=0.5 nf=70 ad=101.5 as=101.5 pd=740.6 ps=740.6
 
-* estimated wire load
-ctop TOP VSS 100f
-* estimated wire load
-cbot BOT VSS 60f
-* estimated wire load
-coutp OUTP VSS 80f
-* estimated wire load
-coutn OUTN VSS 80f
 .ends lvds_bridge
