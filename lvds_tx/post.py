@@ -13,6 +13,7 @@ import numpy as np
 from . import eye, prbs, raw
 
 SETTLE_BAND = 25e-3
+BRIDGE_LOG = Path("build/layout/lvds_bridge.log")
 
 
 def logged(folder, name):
@@ -22,6 +23,42 @@ def logged(folder, name):
     if len(found) != 1:
         raise eye.MeasureError(f"run.log holds {len(found)} values of {name}, and one is needed")
     return float(found[0])
+
+
+def logged_all(folder, name):
+    """Every value that the deck printed as 'name = number' in run.log, at least one."""
+    text = (folder / "run.log").read_text(errors="replace")
+    found = re.findall(rf"(?mi)^\s*{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise eye.MeasureError(f"run.log holds no value of {name}")
+    try:
+        return [float(value) for value in found]
+    except ValueError as error:
+        raise eye.MeasureError(f"run.log holds an unreadable value of {name}: {error}") from None
+
+
+def layout_drops(path):
+    """Drop of each net in mV, as the bridge's layout script prints it from the drawn geometry."""
+    drops = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.startswith("drop ") or line.startswith("drop at "):
+            continue
+        match = re.match(r"drop (\w+)\s+(\S+) mV\b", line)
+        if not match:
+            raise eye.MeasureError(f"{path}: unreadable drop line: {line!r}")
+        try:
+            drops[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise eye.MeasureError(f"{path}: unreadable drop line: {line!r}") from None
+    return drops
+
+
+def top_source_margin(margins, drops):
+    """Saturation margin of the top source in its worse data state, less the drawn VDD and TOP drops."""
+    missing = [net for net in ("VDD", "TOP") if net not in drops]
+    if missing:
+        raise eye.MeasureError(f"the layout log gives no drop of {', '.join(missing)}")
+    return min(margins) - drops["VDD"] - drops["TOP"]
 
 
 def vector(waves, name):
@@ -69,7 +106,12 @@ def enable_figures(folder):
     return {"settle_ns": settle * 1e9, "vcm_final_v": final}
 
 
-BENCHES = {"prbs": prbs_figures, "enable": enable_figures}
+def dc_figures(folder):
+    margins = logged_all(folder, "mpt_sat_margin_mv")
+    return {"mpt_sat_net_margin_mv": top_source_margin(margins, layout_drops(BRIDGE_LOG))}
+
+
+BENCHES = {"prbs": prbs_figures, "enable": enable_figures, "dc": dc_figures}
 
 
 def main(argv):
