@@ -25,5 +25,5 @@ vdatasrc datasrc 0 pwl(0 {vdd} 200n {vdd} 200.1n 0 230n 0 230.1n {vdd})
 .meas tran vcm_step_fall_mv param='1000*max(vcm_fall_max - vcm_fall_before, vcm_fall_before - vcm_fall_min)'
 .meas tran vcm_step_rise_mv param='1000*max(vcm_rise_max - vcm_rise_before, vcm_rise_before - vcm_rise_min)'
 
-.tran 2p 250n 0 5p
+.tran 10p 250n 0 20p
 .save v(outp) v(outn) v(xdut.vctrl)
