@@ -14,9 +14,9 @@ ibo vdd vbo 20u
 xmbo vbo vbo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * lvds_bridge stand-in at its own sizes, held in the data-high state
-xmpt bridge_top vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2000 l=0.5 nf=100 ad=580 as=580 pd=4058 ps=4058
-xmp1 outp 0 bridge_top vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=145 as=145 pd=1029 ps=1029
-xmp2 outn vdd bridge_top vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=145 as=145 pd=1029 ps=1029
+xmpt bridge_top vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2800 l=0.5 nf=140 ad=812 as=812 pd=5681.2 ps=5681.2
+xmp1 outp 0 bridge_top vdd sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5
+xmp2 outn vdd bridge_top vdd sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5
 xmn1 outp 0 bot 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2
 xmn2 outn vdd bot 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2
 xmnc bot vbnc tail 0 sky130_fd_pr__nfet_01v8 w=175 l=0.15 nf=70 ad=50.75 as=50.75 pd=390.6 ps=390.6

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while designing lvds_tx, with its cause and the fix that was kept.
-Figures are from the schematic with estimated wire loads.
+Figures are from the schematic unless an entry says extracted.
 
 Circuits
 --------
@@ -52,6 +52,35 @@ Skew at VDD/2 against a crossing above mid-swing
    skew. The crossing bench now measures the skew at the corner's equal dead-time level, which
    is what sets the dead times, and reads 7 ps or less at the three corners.
 
+Common-mode step at each data edge
+   Every data edge lifted the common mode for about 0.5 ns, always upward: 34 mV at tt and
+   48 mV at ff, 1.71 V, 105 C with 500 um PMOS switches. Copies of the kick bench at tt, each
+   changing one thing, located the cause. Ideal top and tail current sources left 33 to
+   40 mV, so neither the top source's output conductance nor the loop makes it. Ideal
+   complementary gate ramps of 30 to 500 ps, at skews from -150 to +30 ps, left 31 to 45 mV,
+   so neither the crossing level nor the predriver makes it. Zero junction area on the top
+   source or on either switch pair moved it by under 2 mV. Adding 1 to 3 pF at BOT or 1 pF at
+   TOP raised it, and NMOS switches 2.5 times wider left it unchanged. Integrating the four
+   switch drain currents over the edge showed 245 fC more charge entering the outputs through
+   the PMOS switches than the top source delivered, while the NMOS side balanced within 5 fC.
+   TOP fell 0.15 V below its static level as that charge left it.
+
+   The step follows the PMOS switches' channel charge, W L Cox (V_SG - abs(V_tp)): 35, 26, 20
+   and 15 mV at 500, 350, 250 and 150 um, and 9 mV with the gate low level raised to 0.4 V
+   (ideal ramps). The NMOS switches hold about a fifth of that charge. For a given static drop
+   the channel charge of a triode switch is set by L squared over the mobility, so an hvt
+   switch at the same drop (750 um) was worse, at 40 mV. The PMOS switches are now 250 um and
+   the top source 2800 um, the narrowest at L = 0.5 um that keeps 50 mV of saturation margin at
+   ff, 1.71 V, 105 C with the larger switch drop. The step is 21.8 to 27.7 mV over tt, ss_hot
+   and ff_hot_low, and the PRBS7 ripple at ff_hot_low fell from 54.1 to 35.0 mV. The scratch
+   decks of these runs are not kept.
+
+   The 15 mV step rows were tried three times: PMOS 300 um with the 2000 um top source (21.4
+   to 30.8 mV, but only 53 mV of top-source margin), PMOS 300 um with a 2600 um top source
+   (23.2 to 30.5 mV), and PMOS 250 um with a 2800 um top source (21.5 to 27.3 mV). Narrower
+   switches run out of top-source headroom. A switch-gate low level near 0.4 V, which a
+   reduced-swing final stage would give, is the remaining lever.
+
 Benches
 -------
 
@@ -68,3 +97,33 @@ Expressions in .meas
    ngspice rejects a bare expression of node voltages in .meas find, and a measure used as the
    at= value of another .meas is an undefined parameter. The benches use par() or named
    measures combined with param=, or meas in the control section with $& substitution.
+
+Loop gain by Tian's method
+   The current-injection ac run opens a new plot, so the voltage ratio of the first run was
+   lost. The stab bench names the first plot in a variable and reads its vector back with
+   ``{$voltage_plot}.voltage_ratio``.
+
+Step ceiling of the kick bench
+   A 5 ps ceiling made the kick bench the slowest one on the extracted bridge. A 20 ps ceiling
+   gives the control-voltage kick and both common-mode steps within 0.2 mV of it at tt, in less
+   than half the time.
+
+Layout
+------
+
+Via1 enclosure in the bridge
+   The first bridge layout had 816 Magic DRC errors, all via1 enclosure on the 0.23 um m1
+   stripes of the device fingers. The stripes were widened to 0.26 um.
+
+Guard-ring corners in the OTA
+   With contacts and metal1 on all four sides of each OTA guard ring, the contacts of two sides
+   collided at the corners (mcon.2). The rings carry metal1 and contacts on two sides only.
+
+MIM capacitor spacing
+   The two Cc halves of the OTA were first placed closer than the kit's cap_mim_m3_1 spacing
+   rule allows. They are now side by side, mirrored, at a legal spacing.
+
+Units in the layout scripts
+   Setting ``units microns`` at the start of a script changed how the kit's device generators
+   read their parameters, and the devices came out wrong. The scripts keep Magic's default
+   units and give every coordinate with an explicit ``um``.

@@ -1,12 +1,14 @@
 .subckt lvds_bridge VDD VSS VCTRL A B OUTP OUTN VBN VBNC
 
 * top source, l = 0.5 because at l = 0.35 no width keeps both 50 mV of saturation
-* at 1.71 V 105 C and VCTRL 100 mV below vdd - 0.2 V at ff_hot
-xmpt TOP VCTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2000 l=0.5 nf=100 ad=580 as=580 pd=4058 ps=4058
+* at 1.71 V 105 C and VCTRL 100 mV below vdd - 0.2 V at ff_hot; 2800 um (not 2000) wins back
+* the headroom that the narrower pmos switches take
+xmpt TOP VCTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2800 l=0.5 nf=140 ad=812 as=812 pd=5681.2 ps=5681.2
 
-* pmos switches, 50 mV drop at 3.7 mA at ss_cold
-xmp1 OUTP A TOP VDD sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=145 as=145 pd=1029 ps=1029
-xmp2 OUTN B TOP VDD sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=145 as=145 pd=1029 ps=1029
+* pmos switches, 250 um: their channel charge sets the common-mode step at each data edge
+* (500 um gave 34 mV at tt), so they are as narrow as the top source headroom allows
+xmp1 OUTP A TOP VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5
+xmp2 OUTN B TOP VDD sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5
 
 * nmos switches, hold BOT at 0.65 V or more at ss_cold
 xmn1 OUTP A BOT VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=423.2 ps=423.2

@@ -53,12 +53,14 @@ def switches():
     print("switches at ss_cold, 3.7 mA")
     top = VCM + SWING / 2 + 0.05
     need = TAIL_MAX / 0.05 / switch_conductance("ss_cold", top)
-    print(f"  MP pfet_01v8 l=0.15: {need:.0f} um for a 50 mV drop at VSG = {top:.2f} V; chosen 500 (50 x 10 um)")
+    print(f"  MP pfet_01v8 l=0.15: {need:.0f} um for a 50 mV drop at VSG = {top:.2f} V")
+    print(f"  chosen 250 (25 x 10 um), {1e3 * TAIL_MAX / (250 * switch_conductance('ss_cold', top)):.0f} mV drop: "
+          "the switch channel charge sets the common-mode step at each edge")
     vgs = vdd("ss_cold") - 0.65 - BODY_MN
     per_um = lookup.at_vgs("nfet_01v8", "ss_cold", 0.15, 0.3, vgs, "id_per_um")
     print(f"  MN nfet_01v8 l=0.15: {TAIL_MAX / per_um:.0f} um holds BOT at 0.65 V (VGS {vgs:.2f} V after "
           f"{BODY_MN} V body effect); chosen 200 (40 x 5 um)")
-    return 500
+    return 250
 
 
 def mp_drop(corner, width):
@@ -71,7 +73,7 @@ def top_source(mp_width):
     print("  l     w     worst sat margin (corner)   worst vctrl margin (corner)   cgg tt")
     chosen = {}
     for length in (0.35, 0.5):
-        for width in range(800, 2401, 200):
+        for width in range(1600, 3201, 200):
             per_um = TAIL_MAX / width
             sat, window = [], []
             for corner in CORNERS:
@@ -91,7 +93,7 @@ def top_source(mp_width):
                 chosen.setdefault(length, width)
     for length in (0.35, 0.5):
         print(f"  l = {length}: " + (f"{chosen[length]} um is the narrowest that fits" if length in chosen else "nothing fits"))
-    print("  chosen l = 0.5, w = 2000 (100 x 20 um)")
+    print("  chosen l = 0.5, w = 2800 (140 x 20 um)")
 
 
 def tail():
