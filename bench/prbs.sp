@@ -6,7 +6,7 @@ lvds_tx prbs7 eye at rate
 vensrc ensrc 0 {vdd}
 
 .meas tran bit_period param='1/rate'
-.tran 5p 150n 0 5p
+.tran 10p 150n 0 10p
 .save v(outp) v(outn) v(vdd) i(vsup)
 
 .control
