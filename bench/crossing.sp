@@ -5,16 +5,26 @@ lvds_tx switch-gate crossing against the equal dead-time point
 vensrc ensrc 0 {vdd}
 vdatasrc datasrc 0 pulse(0 {vdd} 20n 100p 100p 0.9n 2n)
 
+* one finger of each bridge switch, biased by copies of the probed nets. With DATA low the
+* next switches to turn on are MP1 (drain OUTP) and MN2 (drain OUTN); gate on source keeps
+* them off, and the threshold does not depend on the gate.
+etop rtop 0 xdut.xbridge.top 0 1
+ebot rbot 0 xdut.xbridge.bot 0 1
+eoutp routp 0 outp 0 1
+eoutn routn 0 outn 0 1
+xrmp routp rtop rtop vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrmn routn rbot rbot 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .tran 1p 27n 0 2p
 
 .control
 save v(vdd) v(xdut.a) v(xdut.b) v(xdut.xbridge.top) v(xdut.xbridge.bot) v(datasrc)
-save @m.xdut.xbridge.xmp1.msky130_fd_pr__pfet_01v8[vth] @m.xdut.xbridge.xmn2.msky130_fd_pr__nfet_01v8[vth]
+save @m.xrmp.msky130_fd_pr__pfet_01v8[vth] @m.xrmn.msky130_fd_pr__nfet_01v8[vth]
 run
 
 * all four switches are off between bot + vtn and top - |vtp|, with the body effect of the moment
 let gate_diff = v(xdut.a) - v(xdut.b)
-let middle = (v(xdut.xbridge.top) - abs(@m.xdut.xbridge.xmp1.msky130_fd_pr__pfet_01v8[vth]) + v(xdut.xbridge.bot) + @m.xdut.xbridge.xmn2.msky130_fd_pr__nfet_01v8[vth])/2
+let middle = (v(xdut.xbridge.top) - abs(@m.xrmp.msky130_fd_pr__pfet_01v8[vth]) + v(xdut.xbridge.bot) + @m.xrmn.msky130_fd_pr__nfet_01v8[vth])/2
 meas tran target_v find middle at=25.9n
 meas tran supply_v find v(vdd) at=25.9n
 let target_frac = target_v/supply_v

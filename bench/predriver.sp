@@ -14,9 +14,9 @@ xdut vdd 0 data a b lvds_predriver
 vtop top 0 {vdd-0.25}
 vbot bot 0 0.8
 vout out 0 1.2
-xmpa out a top vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=145 as=145 pd=1029 ps=1029
+xmpa out a top vdd sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5
 xmna out a bot 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
-xmpb out b top vdd sky130_fd_pr__pfet_01v8 w=500 l=0.15 nf=50 ad=145 as=145 pd=1029 ps=1029
+xmpb out b top vdd sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5
 xmnb out b bot 0 sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=411.6 ps=411.6
 
 bdiff diff 0 v=v(a)-v(b)

@@ -107,7 +107,7 @@ Step ceiling of the kick bench
    A 5 ps ceiling made the kick bench the slowest one on the extracted bridge. A 20 ps ceiling
    gives the control-voltage kick and both common-mode steps within 0.2 mV of it at tt, in less
    than half the time. The prbs bench likewise moved from a 5 ps to a 10 ps ceiling: on the
-   extracted bridge, OTA and divider at tt the eye moved by 0.01 mV and the ripple by 0.11 mV
+   extracted bridge (then drawn with 500 um switches), OTA and divider at tt the eye moved by 0.01 mV and the ripple by 0.11 mV
    (677.11 against 677.10 mV, 41.43 against 41.32 mV), and the run took 67 s instead of 110 s.
 
 Layout

@@ -38,9 +38,5 @@ xla_p A B VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 p
 xlb_n B A VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xlb_p B A VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* estimated wire load
-ca A VSS 20f
-* estimated wire load
-cb B VSS 20f
 
 .ends lvds_predriver

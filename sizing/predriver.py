@@ -9,7 +9,7 @@ import kit
 import lookup
 
 # bridge switch load per leg and the static bridge state
-SWITCH_P = 400.0
+SWITCH_P = 250.0
 SWITCH_N = 200.0
 SWITCH_L = 0.15
 FINGER = 10.0
