@@ -64,7 +64,9 @@ The project needs these tools on PATH:
 |---|---|
 | ngspice 45 | every simulation, with the SKY130 models under `$PDK_ROOT` |
 | signoff | the project's sign-off. Its last line decides, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list. |
-| Python 3.11 with NumPy, pytest and Matplotlib | sizing tables, the measurement code, its tests and the plots |
+| Magic 8.3 with the kit's SKY130 set-up | the layout scripts in `layout/` (`make layout`) and extraction for signoff |
+| netgen and KLayout | LVS and the second DRC that signoff runs on each drawn block |
+| Python 3.11 with NumPy, pytest, Matplotlib and the klayout module | sizing tables, the measurement code, its tests, the plots and the layout picture |
 
 Raw files are read by `lvds_tx/raw.py`, a small NumPy reader of ngspice's binary and ASCII raw formats. spicelib was not tried. The reader was kept small, so that a truncated or garbled file fails with a clear error, which its tests check.
 
@@ -73,10 +75,11 @@ Raw files are read by `lvds_tx/raw.py`, a small NumPy reader of ngspice's binary
 | Folder | Contents |
 |---|---|
 | `netlist/` | one hand-written SPICE subcircuit a block, and `lvds_tx.spice`, which wires them |
+| `layout/` | one Magic script a drawn block, run by `make layout` into `build/layout/` |
 | `bench/` | ngspice decks, the shared fixture, and `prbs7.py`, which writes `prbs7_source.spice` |
 | `sizing/` | sweeps that build the gm/ID and inverter tables in `build/tables/` (`make tables`), and one sizing script a block |
 | `lvds_tx/` | eye, ripple, bit-error, power and settling measurement, used by signoff as post scripts |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the whole-circuit configuration, one configuration a drawn block, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, with the project's own inputs in `tests/cases/` |
 | `doc/` | the design review table, the design notes, the crossing results and the plots |
 
@@ -88,8 +91,9 @@ Every bench feeds DATA, EN and VREF through 50 Ω with 100 ps edges, IBIAS as 50
 |---|---|
 | dc | `vdiff_mv`, `vcm_v`, `vctrl_v` and the headroom margins, once for each data state, from a transient |
 | prbs | `eye_mv`, `vcm_ripple_mv`, `power_mw` and `bit_errors` for PRBS7 at `rate` (1 Gb/s unless set) after 16 lead-in bits |
-| stab | `pm_deg` and `ugf_hz` by voltage injection in series with the OTA's VCMS input, the worse of the two data states |
+| stab | `pm_deg` and `ugf_hz` by Tian's method (voltage and current injection) at the OTA's VCMS input, the worse of the two data states, with the voltage-injection margin printed beside it |
 | enable | `settle_ns` from the disabled state, VCTRL and the supply current while disabled |
 | crossing | the A and B crossing against the equal dead-time point, and the skew at that level, for each edge direction |
-| kick | the VCTRL excursion and the common-mode step at one data edge |
-| bridge, ota, predriver | block benches with bench stand-ins for the neighbouring blocks, used while sizing |
+| kick | the VCTRL excursion and the common-mode step at one falling and one rising data edge |
+| vref_step | overshoot and 10 to 90 % rise of VCM after a 10 mV VREF step, a check of the loop's phase margin in the time domain |
+| bridge, ota, divider, predriver | block benches with bench stand-ins for the neighbouring blocks, each judged by its own configuration on the extracted block |
