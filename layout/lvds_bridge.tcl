@@ -1,6 +1,6 @@
 # device sizes, total width and length in um
-set mpt {w 2000 l 0.5 nf 100}
-set mp {w 500 l 0.15 nf 50}
+set mpt {w 2800 l 0.5 nf 140}
+set mp {w 250 l 0.15 nf 25}
 set mn {w 200 l 0.15 nf 40}
 set mnc {w 175 l 0.15 nf 70}
 set mnt {w 350 l 0.5 nf 70}
@@ -11,9 +11,12 @@ set gap_tail 2.4
 set gap_bot 3.0
 set gap_out 3.2
 set gap_top 3.2
+set gap_vdd 3.2
 set leg_gap 1.5
 set out_gap 1.2
 set clearance 0.3
+set top_straps 6
+set strap_width 2.0
 
 proc grid {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
@@ -200,12 +203,18 @@ set mn_bottom [expr {$mnc_top + $gap_bot}]
 set mn_top [expr {$mn_bottom + $wf_mn}]
 set mp_bottom [expr {$mn_top + $gap_out}]
 set mp_top [expr {$mp_bottom + $wf_mp}]
-set mpt_bottom [expr {$mp_top + $gap_top}]
-set mpt_top [expr {$mpt_bottom + $wf_mpt}]
-set height [expr {$mpt_top + $clearance + $rail_height}]
+set mptl_bottom [expr {$mp_top + $gap_top}]
+set mptl_top [expr {$mptl_bottom + $wf_mpt}]
+set mptu_bottom [expr {$mptl_top + $gap_vdd}]
+set mptu_top [expr {$mptu_bottom + $wf_mpt}]
+set height [expr {$mptu_top + $clearance + $rail_height}]
+
+# The top source is split into two rows of 70 fingers, as wide as the tail row, with
+# VDD between them. The upper row's drains reach TOP through metal4 straps over the rows.
+set mpt_row [dict create w [expr {[dict get $mpt w] / 2}] l [dict get $mpt l] nf [expr {[dict get $mpt nf] / 2}]]
 
 # horizontal plan
-set mpt_outer [half_row $mpt 1]
+set mpt_outer [half_row $mpt_row 1]
 set mnt_outer [half_row $mnt 1]
 set mnc_outer [half_row $mnc 1]
 set mp_half [half_row $mp 0]
@@ -221,18 +230,21 @@ set link_in [expr {$edge - 0.5}]
 set tail_bus [list [expr {$mnt_top + $clearance}] [expr {$mnc_bottom - $clearance}]]
 set bot_bus [list [expr {$mnc_top + $clearance}] [expr {$mn_bottom - $clearance}]]
 set out_bus [list [expr {$mn_top + $clearance}] [expr {$mp_bottom - $clearance}]]
-set top_bus [list [expr {$mp_top + $clearance}] [expr {$mpt_bottom - $clearance}]]
+set top_bus [list [expr {$mp_top + $clearance}] [expr {$mptl_bottom - $clearance}]]
+set vdd_bus [list [expr {$mptl_top + $clearance}] [expr {$mptu_bottom - $clearance}]]
+set upper_bus [list [expr {$mptu_top + $clearance}] $height]
 set vss_rail [list 0 [expr {$mnt_bottom - $clearance}]]
-set vdd_rail [list [expr {$mpt_top + $clearance}] $height]
 
 # rows
 set y_mnt [expr {($mnt_bottom + $mnt_top) / 2}]
 set y_mnc [expr {($mnc_bottom + $mnc_top) / 2}]
 set y_mn [expr {($mn_bottom + $mn_top) / 2}]
 set y_mp [expr {($mp_bottom + $mp_top) / 2}]
-set y_mpt [expr {($mpt_bottom + $mpt_top) / 2}]
+set y_mptl [expr {($mptl_bottom + $mptl_top) / 2}]
+set y_mptu [expr {($mptu_bottom + $mptu_top) / 2}]
 
-row $pfet_lvt $mpt 0 $y_mpt 1 0 $vdd_rail $top_bus 1
+row $pfet_lvt $mpt_row 0 $y_mptl 1 0 $vdd_bus $top_bus 1
+row $pfet_lvt $mpt_row 0 $y_mptu 1 1 $upper_bus $vdd_bus 1
 row $nfet $mnc 0 $y_mnc 1 1 $bot_bus $tail_bus 1
 row $nfet $mnt 0 $y_mnt 1 1 $tail_bus $vss_rail 1
 foreach sign {-1 1} {
@@ -245,27 +257,35 @@ set top_half [expr {max($mpt_outer, $leg_x + $mp_half) + 0.2}]
 set bot_half [expr {max($leg_x + $mn_half, $mnc_outer) + 0.2}]
 set tail_half [expr {max($mnc_outer, $mnt_outer) + 0.2}]
 bus -$top_half $top_half {*}$top_bus
+bus -$top_half $top_half {*}$upper_bus
+bus -$edge $edge {*}$vdd_bus
 bus -$bot_half $bot_half {*}$bot_bus
 bus -$tail_half $tail_half {*}$tail_bus
 bus -$edge [expr {-$out_gap / 2}] {*}$out_bus 1
 bus [expr {$out_gap / 2}] $edge {*}$out_bus 1
 
-# rails, with their taps in the band nearest the devices
-set tap_vdd [expr {$mpt_top + [pad_offset $pfet] + 0.56}]
-set tap_vss [expr {$mnt_bottom - [pad_offset $nfet] - 0.56}]
-set tap_top [expr {$mp_top + $gap_top / 2}]
-set tap_bot [expr {$mnc_top + $gap_bot / 2}]
-set tap_half [expr {$widest + 0.6}]
-
-lassign $vdd_rail bottom top
-foreach layer {m2 m3 m4} {
-    rect $layer -$edge $bottom $edge $top
+# straps from the upper TOP bus down to the one above the switches
+set strap_pitch [expr {2 * $mpt_outer / $top_straps}]
+set straps {}
+for {set k 0} {$k < $top_straps} {incr k} {
+    set x1 [expr {-$mpt_outer + ($k + 0.5) * $strap_pitch - $strap_width / 2}]
+    set x2 [expr {$x1 + $strap_width}]
+    lappend straps [list $x1 $x2]
+    rect m4 $x1 [lindex $top_bus 0] $x2 [lindex $upper_bus 1]
+    foreach span [list $top_bus $upper_bus] {
+        rect via3 [expr {$x1 + 0.1}] [expr {[lindex $span 0] + 0.1}] [expr {$x2 - 0.1}] [expr {[lindex $span 1] - 0.1}]
+    }
 }
-rect via2 [expr {-$edge + 0.1}] [expr {$tap_vdd + 0.35}] [expr {$edge - 0.1}] [expr {$tap_vdd + 0.95}]
-rect via3 [expr {-$edge + 0.1}] [expr {$tap_vdd + 1.15}] [expr {$edge - 0.1}] [expr {$top - 0.1}]
-set via3_band [expr {$top - $tap_vdd - 1.25}]
-tap_row nsd -$tap_half $tap_half -$tap_half $tap_half $tap_vdd
-rect via1 [expr {-$tap_half + 0.2}] [expr {$tap_vdd - 0.13}] [expr {$tap_half - 0.2}] [expr {$tap_vdd + 0.13}]
+
+# taps: psd by the VSS rail and between MNC and MN, nsd above the switches, between the
+# top source rows and above them
+set tap_vss [expr {$mnt_bottom - [pad_offset $nfet] - 0.56}]
+set tap_bot [expr {$mnc_top + $gap_bot / 2}]
+set tap_top [expr {$mp_top + $gap_top / 2}]
+set tap_vdd [expr {$mptl_top + $gap_vdd / 2}]
+set tap_upper [expr {$mptu_top + [pad_offset $pfet] + 0.56}]
+set tap_half [expr {$widest + 0.6}]
+set tap_mid [expr {$mpt_outer - 0.1}]
 
 lassign $vss_rail bottom top
 foreach layer {m2 m3 m4} {
@@ -273,28 +293,35 @@ foreach layer {m2 m3 m4} {
 }
 rect via2 [expr {-$edge + 0.1}] [expr {$tap_vss - 0.95}] [expr {$edge - 0.1}] [expr {$tap_vss - 0.35}]
 rect via3 [expr {-$edge + 0.1}] [expr {$bottom + 0.1}] [expr {$edge - 0.1}] [expr {$tap_vss - 1.15}]
-set via3_band [expr {min($via3_band, $tap_vss - 1.25 - $bottom)}]
+set via3_band [expr {$tap_vss - 1.25 - $bottom}]
 tap_row psd -$tap_half $tap_half -$tap_half $tap_half $tap_vss
 rect via1 [expr {-$tap_half + 0.2}] [expr {$tap_vss - 0.13}] [expr {$tap_half - 0.2}] [expr {$tap_vss + 0.13}]
 
-# taps between the rows, tied up to metal4 straps from the rails
+tap_row nsd -$tap_mid $tap_mid -$tap_mid $tap_mid $tap_vdd
+rect via1 [expr {-$tap_mid + 0.2}] [expr {$tap_vdd - 0.13}] [expr {$tap_mid - 0.2}] [expr {$tap_vdd + 0.13}]
+
+# the other taps reach their supply through metal4 at the block sides
+tap_row nsd -$tap_half $tap_half -$lane_out $lane_out $tap_upper
 tap_row nsd -$tap_half $tap_half -$lane_out $lane_out $tap_top
 tap_row psd -$tap_half $tap_half -$lane_out $lane_out $tap_bot
 foreach sign {-1 1} {
     set x1 [expr {$sign * $lane_in}]
     set x2 [expr {$sign * $lane_out}]
+    via_stack $x1 $x2 $tap_upper
     via_stack $x1 $x2 $tap_top
     via_stack $x1 $x2 $tap_bot
-    rect m4 $x1 [expr {$tap_top - 0.35}] $x2 [lindex $vdd_rail 0]
+    rect m4 $x1 [expr {$tap_top - 0.35}] $x2 [expr {$tap_upper + 0.35}]
+    rect via3 [expr {$x1 + $sign * 0.1}] [expr {[lindex $vdd_bus 0] + 0.1}] [expr {$x2 - $sign * 0.1}] [expr {[lindex $vdd_bus 1] - 0.1}]
     rect m4 $x1 [lindex $vss_rail 1] $x2 [expr {$tap_bot + 0.35}]
 }
 rect nwell -$edge [expr {$mp_bottom - 1.2}] $edge $height
 
 # gates out to the block edges, A and B joined at both ends of their legs
 foreach sign {-1 1} {
-    foreach {y outer} [list $y_mpt $mpt_outer $y_mnc $mnc_outer $y_mnt $mnt_outer] {
+    foreach {y outer} [list $y_mptl $mpt_outer $y_mptu $mpt_outer $y_mnc $mnc_outer $y_mnt $mnt_outer] {
         rect m1 [expr {$sign * ($outer + 0.6)}] [expr {$y - 0.25}] [expr {$sign * $edge}] [expr {$y + 0.25}]
     }
+    rect m1 [expr {$sign * ($mpt_outer + 0.3)}] $y_mptl [expr {$sign * ($mpt_outer + 0.6)}] $y_mptu
     foreach {y half} [list $y_mp $mp_half $y_mn $mn_half] {
         rect m1 [expr {$sign * ($leg_x + $half + 0.6)}] [expr {$y - 0.25}] [expr {$sign * $edge}] [expr {$y + 0.25}]
     }
@@ -307,9 +334,9 @@ foreach sign {-1 1} {
 
 # ports and probed nets
 set left [expr {-$edge}]
-tag VDD m3 $left [expr {$height - 0.6}] [expr {$left + 0.6}] $height
+tag VDD m3 $left [lindex $vdd_bus 0] [expr {$left + 0.6}] [lindex $vdd_bus 1]
 tag VSS m3 $left 0 [expr {$left + 0.6}] 0.6
-tag VCTRL m1 $left [expr {$y_mpt - 0.25}] [expr {$left + 0.5}] [expr {$y_mpt + 0.25}]
+tag VCTRL m1 $left [expr {$y_mptl - 0.25}] [expr {$left + 0.5}] [expr {$y_mptl + 0.25}]
 tag A m1 $left $y_mn [expr {$left + 0.5}] $y_mp
 tag B m1 $edge $y_mn [expr {$edge - 0.5}] $y_mp
 tag OUTP m3 $left [lindex $out_bus 0] [expr {$left + 0.6}] [lindex $out_bus 1]
@@ -424,21 +451,37 @@ set mnc_span [list -$mnc_outer $mnc_outer 1]
 set mnt_span [list -$mnt_outer $mnt_outer 1]
 set ends [list [list -$edge -$edge 0.5] [list $edge $edge 0.5]]
 set rail_length [expr {2 * $edge - 0.2}]
-set rail_vias [expr {$current * ([array_ohm via2 $rail_length 0.6] + [array_ohm via3 $rail_length $via3_band])}]
+set vss_vias [expr {$current * ([array_ohm via2 $rail_length 0.6] + [array_ohm via3 $rail_length $via3_band])}]
 set out_r [bus_ohm_per_um $out_bus {m2 m3 m4}]
 set out_half [list [lindex $out_bus 0] [expr {([lindex $out_bus 0] + [lindex $out_bus 1]) / 2}]]
 set out_length [expr {$edge - $out_gap / 2 - 0.2}]
 set out_vias [expr {[bus_vias $out_half $out_length] + [bus_vias $out_half $out_length via3]}]
+
+# Each top source row carries half the current. The upper row's half crosses its own bus
+# into the straps, the straps and their via3 arrays, and then shares the lower bus.
+set row_span [list -$mpt_outer $mpt_outer 0.5]
+set strap_share [expr {0.5 / $top_straps}]
+set strap_spans {}
+foreach strap $straps {
+    lappend strap_spans [list {*}$strap $strap_share]
+}
+set strap_length [expr {([lindex $upper_bus 0] + [lindex $upper_bus 1] - [lindex $top_bus 0] - [lindex $top_bus 1]) / 2}]
+set upper_lateral [expr {[spread [bus_ohm_per_um $upper_bus {m2 m3}] [list $row_span] $strap_spans] \
+    + $current * $strap_share * $sheet(m4) * $strap_length / $strap_width}]
+set upper_vias [expr {0.5 * [bus_vias $upper_bus [expr {2 * $top_half - 0.2}]] + $current * $strap_share \
+    * ([array_ohm via3 [expr {$strap_width - 0.2}] [expr {[lindex $upper_bus 1] - [lindex $upper_bus 0] - 0.2}]] \
+    + [array_ohm via3 [expr {$strap_width - 0.2}] [expr {[lindex $top_bus 1] - [lindex $top_bus 0] - 0.2}]])}]
+
 set top_lateral 0
 set bot_lateral 0
 foreach sign {-1 1} {
-    set top_lateral [expr {max($top_lateral, [spread [bus_ohm_per_um $top_bus {m2 m3}] [list $mpt_span] [list [leg $sign $mp_half]]])}]
+    set top_lateral [expr {max($top_lateral, [spread [bus_ohm_per_um $top_bus {m2 m3}] [list $row_span {*}$strap_spans] [list [leg $sign $mp_half]]])}]
     set bot_lateral [expr {max($bot_lateral, [spread [bus_ohm_per_um $bot_bus {m2 m3}] [list [leg $sign $mn_half]] [list $mnc_span]])}]
 }
 
-report VDD [spread [bus_ohm_per_um $vdd_rail {m2 m3 m4}] $ends [list $mpt_span]] \
-    $rail_vias [stripe_drop $mpt $clearance]
-report TOP $top_lateral [bus_vias $top_bus [expr {2 * $top_half - 0.2}]] \
+report VDD [spread [bus_ohm_per_um $vdd_bus {m2 m3}] $ends [list $mpt_span]] \
+    [bus_vias $vdd_bus $rail_length] [stripe_drop $mpt $clearance]
+report TOP [expr {$top_lateral + $upper_lateral}] [expr {[bus_vias $top_bus [expr {2 * $top_half - 0.2}]] + $upper_vias}] \
     [expr {[stripe_drop $mpt $clearance] + [stripe_drop $mp $clearance]}]
 foreach net {OUTP OUTN} sign {-1 1} {
     set pin [list [list [expr {$sign * $edge}] [expr {$sign * $edge}] 1]]
@@ -450,7 +493,7 @@ report BOT $bot_lateral [bus_vias $bot_bus [expr {2 * $bot_half - 0.2}]] \
 report TAIL [spread [bus_ohm_per_um $tail_bus {m2 m3}] [list $mnc_span] [list $mnt_span]] \
     [bus_vias $tail_bus [expr {2 * $tail_half - 0.2}]] [expr {[stripe_drop $mnc $clearance] + [stripe_drop $mnt $clearance]}]
 report VSS [spread [bus_ohm_per_um $vss_rail {m2 m3 m4}] [list $mnt_span] $ends] \
-    $rail_vias [stripe_drop $mnt $clearance]
+    $vss_vias [stripe_drop $mnt $clearance]
 
 gds write lvds_bridge
 quit -noprompt
