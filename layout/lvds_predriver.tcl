@@ -6,14 +6,14 @@ array set size {
     a1_p {w 3 l 0.15 nf 1}
     tg_n {w 1 l 0.15 nf 1}
     tg_p {w 2.5 l 0.15 nf 1}
-    2_n {w 3 l 0.15 nf 1}
-    2_p {w 7 l 0.15 nf 1}
-    3_n {w 12 l 0.15 nf 2}
-    3_p {w 27 l 0.15 nf 3}
-    4_n {w 32 l 0.15 nf 4}
-    4_p {w 120 l 0.15 nf 12}
-    latch_n {w 1.5 l 0.15 nf 1}
-    latch_p {w 12 l 0.15 nf 2}
+    2_n {w 2.1 l 0.15 nf 1}
+    2_p {w 5.2 l 0.15 nf 1}
+    3_n {w 9 l 0.15 nf 1}
+    3_p {w 43 l 0.35 nf 5}
+    4_n {w 24 l 0.15 nf 3}
+    4_p {w 90 l 0.15 nf 9}
+    latch_n {w 3 l 0.15 nf 1}
+    latch_p {w 6 l 0.15 nf 1}
 }
 
 # floorplan, um

@@ -13,30 +13,34 @@ xa1_p a1 datab VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.5
 xtg_n b1 VDD datab VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtg_p b1 VSS datab VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* taper at fanout 4 from the final stage (stage 2 of the sizing script)
-xa2_n a2 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xa2_p a2 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xb2_n b2 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xb2_p b2 b1 VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* taper stage 2 of the sizing script
+xa2_n a2 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xa2_p a2 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xb2_n b2 b1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xb2_p b2 b1 VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 
-* taper stage 1 of the sizing script. Its low pfet to nfet ratio makes the final pfet turn on
-* before the final nfet, which lifts the A and B crossing to about 0.62 vdd.
-xa3_n a3 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xa3_p a3 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=3 ad=7.83 as=7.83 pd=55.74 ps=55.74
-xb3_n b3 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
-xb3_p b3 b2 VDD VDD sky130_fd_pr__pfet_01v8 w=27 l=0.15 nf=3 ad=7.83 as=7.83 pd=55.74 ps=55.74
+* taper stage 1 of the sizing script. Its weak pfet turns the final pfet on ahead of the final
+* nfet, which lifts the A and B crossing. At l = 0.35 it has the drive of a 17 um pfet at l = 0.15
+* and loses more of it at 1.71 V than a short one, so the crossing rises with the target from
+* ff_hot to ff_hot_low. The width was trimmed in crossing runs at the five corners (1 um moves
+* the crossing by about 0.016 vdd).
+xa3_n a3 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xa3_p a3 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=43 l=0.35 nf=5 ad=12.47 as=12.47 pd=88.9 ps=88.9
+xb3_n b3 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+xb3_p b3 b2 VDD VDD sky130_fd_pr__pfet_01v8 w=43 l=0.35 nf=5 ad=12.47 as=12.47 pd=88.9 ps=88.9
 
-* final stages, 56 ps rise and 65 ps fall from the inverter table into 0.49 pF of switch gate per leg
-xa4_n A a3 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-xa4_p A a3 VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=247 ps=247
-xb4_n B b3 VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-xb4_p B b3 VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=34.8 as=34.8 pd=247 ps=247
+* final stages, 56 ps rise and 65 ps fall from the inverter table into 0.36 pF of switch gate per leg
+xa4_n A a3 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
+xa4_p A a3 VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=26.1 as=26.1 pd=185.2 ps=185.2
+xb4_n B b3 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74
+xb4_p B b3 VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=9 ad=26.1 as=26.1 pd=185.2 ps=185.2
 
-* weak cross-coupled latch, pfet a tenth of the final pfet, holds A and B complementary
-xla_n A B VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xla_p A B VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xlb_n B A VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xlb_p B A VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
+* cross-coupled latch, nfet an eighth of the final nfet and pfet twice the nfet. Each gate is
+* held until the other has moved, so neither edge runs ahead, and the nfet-heavy pair pulls the
+* crossing about 0.02 vdd down against stage 1. Without it the skew reaches 9 ps.
+xla_n A B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xla_p A B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlb_n B A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlb_p B A VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends lvds_predriver

@@ -25,7 +25,10 @@ WIRE = 20e-15
 STAGE_GAIN = 4.0
 TAPER = 3
 PRE_RATIO = 2.25
-LATCH = 0.1
+PRE_LENGTH = 0.35
+PRE_DRIVE = 1.9
+LATCH = 0.125
+LATCH_RATIO = 2.0
 INPUT_CAP = 50e-15
 
 
@@ -85,11 +88,18 @@ def crossing_target(corner):
     return state, p_off, n_on, (p_off + n_on) / 2 / vdd
 
 
-def mean_cgg(device, corner):
+def mean_cgg(device, corner, length=SWITCH_L):
     vdd = kit.CORNERS[corner]["vdd"]
-    slice_ = lookup.curve(device, corner, SWITCH_L, 0.45)
+    slice_ = lookup.curve(device, corner, length, 0.45)
     grid = np.linspace(0, vdd, 50)
     return float(np.mean(np.interp(grid, slice_["vgs"], slice_["cgg_ff_per_um"]))) * 1e-15
+
+
+def drive_ratio(corner, length):
+    """Saturation current of a pfet at L = 0.15 over one at the given length, |VGS| = VDD."""
+    vdd = kit.CORNERS[corner]["vdd"]
+    short = lookup.at_vgs("pfet_01v8", corner, SWITCH_L, 0.9, vdd, "id_per_um")
+    return short / lookup.at_vgs("pfet_01v8", corner, length, 0.9, vdd, "id_per_um")
 
 
 def edge_slope(corner, ratio, key):
@@ -120,7 +130,8 @@ def main():
     for corner in kit.CORNERS:
         state, p_off, n_on, target = crossing_target(corner)
         print(f"  {corner:11s} top {state['top']:.3f} V  bot {state['bot']:.3f} V  |vtp| {state['vtp']:.3f} V  "
-              f"vtn {state['vtn']:.3f} V  mp off above {p_off:.3f} V  mn on above {n_on:.3f} V  target {target:.3f}")
+              f"vtn {state['vtn']:.3f} V  mp off above {p_off:.3f} V  mn on above {n_on:.3f} V  target {target:.3f}  "
+              f"pfet drive at l {PRE_LENGTH} {1 / drive_ratio(corner, PRE_LENGTH):.2f} of l {SWITCH_L}")
 
     corner = "tt"
     vdd = kit.CORNERS[corner]["vdd"]
@@ -133,22 +144,36 @@ def main():
     width_n, width_p, _, _ = final_stage(corner, load)
     print(f"final inverter: wn {width_n:.1f} um  wp {width_p:.1f} um  (rise {EDGE_RISE * 1e12:.0f} ps, fall {EDGE_FALL * 1e12:.0f} ps)")
 
-    # the stage before the final one has a low pfet to nfet ratio, so the final pfet turns on
-    # ahead of the final nfet and the A and B crossing moves up (ratio set in simulation)
+    # stage -1 has a weak pfet, so the final pfet turns on ahead of the final nfet and the A and B
+    # crossing moves up. That pfet is drawn at PRE_LENGTH with the drive of a PRE_DRIVE x wn pfet at
+    # l = 0.15 (set in crossing runs). A long pfet loses more drive at 1.71 V than a short one,
+    # which lifts the crossing where the target rises. Stage -2 keeps the size of the short
+    # equivalent, and its slow edge into the long gate is part of the setting.
     stage_cap = width_n * unit_n + width_p * unit_p
     stages = []
     for index in range(1, TAPER + 1):
         stage_cap /= STAGE_GAIN
-        stages.append(stage_cap)
         ratio = PRE_RATIO if index == 1 else 2.5
         scale = stage_cap / (unit_n + ratio * unit_p)
-        print(f"taper stage -{index}: wn {scale:.1f} um  wp {ratio * scale:.1f} um  ({stage_cap * 1e15:.0f} fF)")
-    print(f"latch: pfet {width_p * LATCH:.0f} um, nfet at minimum")
+        if index == 1:
+            long_p = PRE_DRIVE * scale * drive_ratio(corner, PRE_LENGTH)
+            stages.append(scale * unit_n + long_p * mean_cgg("pfet_01v8", corner, PRE_LENGTH))
+            print(f"taper stage -{index}: wn {scale:.1f} um  wp {long_p:.1f} um at l {PRE_LENGTH} "
+                  f"(drive of a {PRE_DRIVE * scale:.1f} um pfet at l {SWITCH_L}, {stages[-1] * 1e15:.0f} fF)")
+        else:
+            stages.append(stage_cap)
+            print(f"taper stage -{index}: wn {scale:.1f} um  wp {ratio * scale:.1f} um  ({stage_cap * 1e15:.0f} fF)")
+
+    # the latch holds each gate until the other has moved, and its nfet-heavy pair pulls the
+    # crossing down against stage -1. It costs crowbar current, so it stays small.
+    latch_n = width_n * LATCH
+    print(f"latch: nfet {latch_n:.1f} um, pfet {latch_n * LATCH_RATIO:.1f} um")
 
     limit_n = INPUT_CAP / (unit_n + 2.5 * unit_p)
     print(f"\ninput inverter: wn below {limit_n:.1f} um (wp = 2.5 wn) keeps the input under {INPUT_CAP * 1e15:.0f} fF")
 
-    switched = 2 * (load + sum(stages) + width_n * unit_n + width_p * unit_p)
+    latch_cap = latch_n * (unit_n + LATCH_RATIO * unit_p)
+    switched = 2 * (load + sum(stages) + width_n * unit_n + width_p * unit_p + latch_cap)
     power = switched * vdd ** 2 * 0.25e9
     print(f"gate and taper power, PRBS7 at 1 Gb/s: {power * 1e3:.2f} mW (alternating data: {2 * power * 1e3:.2f} mW)")
 
