@@ -56,9 +56,11 @@ test: setup sizing layout pytest signoff
 # crossings that the signoff corners omit, outside CI; results in doc/crossings.rst
 CROSSINGS := sf fs ff_cold_high_supply ff_hot_high_passives ss_cold_low_passives
 crossings: setup layout
-	@status=0; for point in $(CROSSINGS); do for bench in dc prbs stab enable crossing kick; do \
-	  signoff sim bench/crossings.toml $$bench --corner $$point --samples 0 --out build/crossings/$$point/$$bench || status=1; \
-	done; done; exit $$status
+	@status=0; for point in $(CROSSINGS); do \
+	  signoff sim bench/crossings.toml dc prbs stab enable crossing kick --corner $$point --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$point >build/crossings-$$point.log 2>&1 || status=1; \
+	  tail -n 1 build/crossings-$$point.log; \
+	done; exit $$status
 
 latch-effect: setup
 	bash bench/latch_effect.sh

@@ -1,25 +1,26 @@
-# device sizes as in the schematic, total width and length in um, fingers as drawn
+# Device sizes as in the schematic, total width and length in um, fingers as drawn. The
+# schematic must use the same fingers, because the kit's models are binned by finger width.
 array set size {
     in_n {w 2 l 0.15 nf 1}
     in_p {w 5 l 0.15 nf 1}
-    a1_n {w 1.2 l 0.15 nf 1}
-    a1_p {w 3 l 0.15 nf 1}
-    tg_n {w 1 l 0.15 nf 1}
-    tg_p {w 2.5 l 0.15 nf 1}
+    a1_n {w 1.65 l 0.15 nf 1}
+    a1_p {w 4.1 l 0.15 nf 1}
+    tg_n {w 1.5 l 0.15 nf 1}
+    tg_p {w 3.75 l 0.15 nf 1}
     2_n {w 2.1 l 0.15 nf 1}
     2_p {w 5.2 l 0.15 nf 1}
-    3_n {w 9 l 0.15 nf 1}
-    3_p {w 43 l 0.35 nf 5}
-    4_n {w 24 l 0.15 nf 3}
-    4_p {w 90 l 0.15 nf 9}
+    3_n {w 9 l 0.15 nf 2}
+    3_p {w 44.5 l 0.35 nf 10}
+    4_n {w 24 l 0.15 nf 6}
+    4_p {w 90 l 0.15 nf 20}
     latch_n {w 3 l 0.15 nf 1}
     latch_p {w 6 l 0.15 nf 1}
 }
 
 # floorplan, um
 set rail 2.0
-set channel 2.9
-set track 0.7
+set channel 2.4
+set track 0.65
 set gap 0.3
 set clearance 0.3
 
@@ -63,6 +64,16 @@ proc finger {size} {
     return [expr {[dict get $size w] / double([dict get $size nf])}]
 }
 
+# The generator contacts the fingers of a device below l = 0.26 on alternate ends, and
+# single fingers over 4 um are contacted on both to keep the poly delay down. Every other
+# device is contacted on its channel side only.
+proc both_ends {size} {
+    if {[dict get $size nf] > 1} {
+        return [expr {[dict get $size l] < 0.26}]
+    }
+    return [expr {[finger $size] > 4}]
+}
+
 # stripe offsets from the device centre as the generator draws them, first stripe
 # on the inner side; fingers of one device share stripes at the stretched gate pitch
 proc stripes {size} {
@@ -84,49 +95,131 @@ proc outer {size} {
     return [lindex [stripes $size] end]
 }
 
-proc device_cell {type size} {
+proc device_cell {type size kind} {
     global cells
     set params [sky130::${type}_defaults]
     dict set params w [finger $size]
     dict set params l [dict get $size l]
     dict set params nf [dict get $size nf]
     dict set params guard 0
+    dict set params topc [expr {[both_ends $size] || $kind eq "n"}]
+    dict set params botc [expr {[both_ends $size] || $kind eq "p"}]
     if {![info exists cells($type,$params)]} {
         set cells($type,$params) [magic::gencell_makecell sky130::$type {*}$params]
     }
     return $cells($type,$params)
 }
 
-# One device centred on (x, y), with sign -1 for the mirror image. Even stripes run
-# on metal2 to even_y and odd ones to odd_y.
-proc device {type size x y sign even_y odd_y} {
-    set half [expr {[finger $size] / 2}]
+# diffusion edges of a device: nfets hang from the channel, pfets stand on it
+proc span {size kind} {
+    global n_top p_bottom
+    if {$kind eq "n"} {
+        return [list [expr {$n_top - [finger $size]}] $n_top]
+    }
+    return [list $p_bottom [expr {$p_bottom + [finger $size]}]]
+}
+
+# gate pad rows, channel side first
+proc pad_rows {size kind} {
+    lassign [span $size $kind] low high
+    if {$kind eq "n"} {
+        set rows [list [expr {$high + 0.275}] [expr {$low - 0.275}]]
+    } else {
+        set rows [list [expr {$low - 0.32}] [expr {$high + 0.32}]]
+    }
+    return [lrange $rows 0 [both_ends $size]]
+}
+
+# One device centred on x, sign -1 for the mirror image. Each stripe takes a via
+# at its end towards even_y or odd_y and runs there on metal2, so no metal2 lies along
+# the fingers. With one contact row the generator moves the diffusion off the cell
+# centre, away from that row.
+proc device {type size x sign kind even_y odd_y} {
+    lassign [span $size $kind] low high
+    set centre [expr {($low + $high) / 2}]
+    if {![both_ends $size]} {
+        set centre [expr {$centre + ($kind eq "n" ? 0.155 : -0.18)}]
+    }
     box values 0 0 0 0
-    getcell [device_cell $type $size] [expr {$sign < 0 ? "h" : "0"}] child 0 0 \
-        parent [grid $x]um [grid $y]um
+    getcell [device_cell $type $size $kind] [expr {$sign < 0 ? "h" : "0"}] child 0 0 \
+        parent [grid $x]um [grid $centre]um
     select clear
     set i 0
     foreach offset [stripes $size] {
         set sx [expr {$x + $sign * $offset}]
         set end [expr {$i % 2 ? $odd_y : $even_y}]
-        rect m1 [expr {$sx - 0.13}] [expr {$y - $half}] [expr {$sx + 0.13}] [expr {$y + $half}]
-        rect via1 [expr {$sx - 0.13}] [expr {$y - $half + 0.05}] [expr {$sx + 0.13}] [expr {$y + $half - 0.05}]
-        rect m2 [expr {$sx - 0.13}] [expr {min($y - $half, $end)}] [expr {$sx + 0.13}] [expr {max($y + $half, $end)}]
+        if {$end > $high} {
+            set v2 [expr {$high - 0.03}]
+            set v1 [expr {$v2 - 0.26}]
+        } else {
+            set v1 [expr {$low + 0.03}]
+            set v2 [expr {$v1 + 0.26}]
+        }
+        rect m1 [expr {$sx - 0.13}] [expr {$v1 - 0.03}] [expr {$sx + 0.13}] [expr {$v2 + 0.03}]
+        rect via1 [expr {$sx - 0.13}] $v1 [expr {$sx + 0.13}] $v2
+        rect m2 [expr {$sx - 0.13}] [expr {min($v1 - 0.03, $end)}] [expr {$sx + 0.13}] [expr {max($v2 + 0.03, $end)}]
         incr i
     }
 }
 
-# gate straps over the pad rows at ys, joined by a bar beyond the outer stripes on each
-# of sides (-1 left, 1 right)
-proc ring {x outer ys sides} {
-    set bar_in [expr {$outer + 0.3}]
-    set bar_out [expr {$outer + 0.6}]
-    foreach y $ys {
-        rect m1 [expr {$x - $bar_out}] [expr {$y - 0.115}] [expr {$x + $bar_out}] [expr {$y + 0.115}]
+# gate straps of a device from its bar at bar_x to the last gate head
+proc straps {size kind x sign bar_x} {
+    if {[dict get $size nf] == 1} {
+        set last [expr {$x + $sign * 0.145}]
+    } else {
+        set last [expr {$x + $sign * [outer $size]}]
     }
-    foreach side $sides {
-        rect m1 [expr {$x + $side * $bar_in}] [expr {[tcl::mathfunc::min {*}$ys] - 0.115}] \
-            [expr {$x + $side * $bar_out}] [expr {[tcl::mathfunc::max {*}$ys] + 0.115}]
+    foreach y [pad_rows $size $kind] {
+        rect m1 $bar_x [expr {$y - 0.115}] $last [expr {$y + 0.115}]
+    }
+}
+
+# the column's gate bar, on its inner side
+proc gate_bar {column} {
+    global x reach
+    return [expr {$x($column) - $reach($column) - 0.45}]
+}
+
+# An inverter with sources on the rails and drains into the channel. Both devices
+# start at the column's inner side, so the straps from its gate bar stay short.
+proc inverter {name column sign} {
+    global size nfet pfet vss_y vdd_y middle
+    set n $size(${name}_n)
+    set p $size(${name}_p)
+    set bar [expr {$sign * [gate_bar $column]}]
+    set nx [expr {$sign * [centre $n $column]}]
+    set px [expr {$sign * [centre $p $column]}]
+    device $nfet $n $nx $sign n $vss_y $middle
+    device $pfet $p $px $sign p $vdd_y $middle
+    straps $n n $nx $sign $bar
+    straps $p p $px $sign $bar
+    set ys [concat [pad_rows $n n] [pad_rows $p p]]
+    rect m1 [expr {$bar - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.115}] \
+        [expr {$bar + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.115}]
+}
+
+# distance of a device centre from the centre line
+proc centre {size column} {
+    global x reach
+    return [expr {$x($column) - $reach($column) + [outer $size]}]
+}
+
+proc drain {size column} {
+    return [expr {[centre $size $column] + [lindex [stripes $size] 1]}]
+}
+
+# first drain stripe of a column
+proc first_drain {name column} {
+    global size
+    return [expr {min([drain $size(${name}_n) $column], [drain $size(${name}_p) $column])}]
+}
+
+# output of a column on metal2 along the channel, from its first drain to the next gate bar
+proc output {from to sign {gate 1}} {
+    global middle
+    rect m2 [expr {$sign * ($from - 0.13)}] [expr {$middle - 0.15}] [expr {$sign * ($to + 0.16)}] [expr {$middle + 0.15}]
+    if {$gate} {
+        rect via1 [expr {$sign * $to - 0.13}] [expr {$middle - 0.13}] [expr {$sign * $to + 0.13}] [expr {$middle + 0.13}]
     }
 }
 
@@ -156,7 +249,7 @@ foreach column [lrange $columns 1 end] {
 }
 set edge [expr {$x(4) + $half(4) + $clearance}]
 
-# rows: nfets hang from the channel, pfets stand on it
+# rows
 set n_tallest 0
 set p_tallest 0
 foreach name [array names size] {
@@ -172,125 +265,79 @@ set vdd_bottom [expr {$p_bottom + $p_tallest + 0.435 + $clearance}]
 set height [expr {$vdd_bottom + $rail}]
 set vss_y [expr {$rail / 2}]
 set vdd_y [expr {$vdd_bottom + $rail / 2}]
-set bar_bottom [expr {$n_top + 0.5}]
-set bar_top [expr {$p_bottom - 0.55}]
 set middle [expr {($n_top + $p_bottom) / 2}]
 set track_a [expr {$middle - $track}]
 set track_b [expr {$middle + $track}]
 
-# pad rows of one column: nfet bottom and top, pfet bottom and top
-proc pads {n p} {
-    global n_top p_bottom
-    set wn [finger $n]
-    set wp [finger $p]
-    return [list [expr {$n_top - $wn - 0.275}] [expr {$n_top + 0.275}] \
-        [expr {$p_bottom - 0.32}] [expr {$p_bottom + $wp + 0.32}]]
-}
-
-# an inverter whose sources run to the rails and drains into the channel
-proc inverter {name column sign} {
-    global size x reach nfet pfet n_top p_bottom vss_y vdd_y middle
-    set n $size(${name}_n)
-    set p $size(${name}_p)
-    set cx [expr {$sign * $x($column)}]
-    device $::nfet $n $cx [expr {$n_top - [finger $n] / 2}] $sign $vss_y $middle
-    device $::pfet $p $cx [expr {$p_bottom + [finger $p] / 2}] $sign $vdd_y $middle
-    ring $cx $reach($column) [pads $n $p] [expr {-$sign}]
-}
-
-# Channel bar of an output, from the inner drain stripe out to the next gate. It stays
-# clear of the column's own gate bar, because each fF from gate to drain moves the A and
-# B skew by several ps at the first stage.
-proc drain_offset {name} {
-    global size
-    return [expr {min([lindex [stripes $size(${name}_n)] 1], [lindex [stripes $size(${name}_p)] 1])}]
-}
-
-proc output {name column sign to} {
-    global x bar_bottom bar_top
-    rect m2 [expr {$sign * ($x($column) + [drain_offset $name] - 0.13)}] $bar_bottom \
-        [expr {$sign * $to}] $bar_top
-}
-
-proc gate_bar {column} {
-    global x reach
-    return [expr {$x($column) - $reach($column) - 0.45}]
-}
-
-# input inverter on the centre line
+# input inverter on the centre line, datab on a short metal2 bar under its metal3
 inverter in in 1
-rect m2 [expr {-$reach(in) - 0.13}] $bar_bottom [expr {$reach(in) + 0.13}] $bar_top
+set in_drains [list [drain $size(in_n) in] [drain $size(in_p) in]]
+set in_low [tcl::mathfunc::min {*}$in_drains]
+set in_high [tcl::mathfunc::max {*}$in_drains]
+rect m2 [expr {$in_low - 0.13}] [expr {$middle - 0.15}] [expr {$in_high + 0.13}] [expr {$middle + 0.15}]
 
 # both paths, the A path to the left
-foreach sign {-1 1} {
+foreach sign {-1 1} own [list $track_a $track_b] other [list $track_b $track_a] {
     inverter latch latch $sign
-    output latch latch $sign [expr {$x(latch) + $reach(latch) + 0.13}]
+    foreach kind {n p} {
+        set at [expr {$sign * [drain $size(latch_$kind) latch]}]
+        rect m2 [expr {$at - 0.13}] $middle [expr {$at + 0.13}] $own
+        via via2 $at $own
+    }
+    stack [expr {$sign * [gate_bar latch]}] $other m3
+
     foreach column {2 3} {
         inverter $column $column $sign
-        set next [expr {$column + 1}]
-        output $column $column $sign [expr {[gate_bar $next] + 0.15}]
-        rect via1 [expr {$sign * [gate_bar $next] - 0.13}] [expr {$bar_bottom + 0.1}] \
-            [expr {$sign * [gate_bar $next] + 0.13}] [expr {$bar_top - 0.1}]
+        output [first_drain $column $column] [gate_bar [expr {$column + 1}]] $sign
     }
+
+    # final stage out to the port, and back along the own track to both latch halves
     inverter 4 4 $sign
-    output 4 4 $sign $edge
-    rect via1 [expr {$sign * [gate_bar 4] - 0.13}] [expr {$bar_bottom + 0.1}] \
-        [expr {$sign * [gate_bar 4] + 0.13}] [expr {$bar_top - 0.1}]
+    set inner [first_drain 4 4]
+    output $inner [expr {$edge - 0.5}] $sign 0
+    rect m2 [expr {$sign * $inner - 0.13}] $own [expr {$sign * $inner + 0.13}] $middle
+    via via2 [expr {$sign * $inner}] $own
+    rect m3 [expr {$sign * ($inner + 0.19)}] [expr {$own - 0.17}] [expr {-$sign * ([gate_bar latch] + 0.37)}] [expr {$own + 0.17}]
 }
 
-# first A stage, fed at its inner bar
+# first A stage, fed by datab from the centre
 inverter a1 1 -1
-output a1 1 -1 [expr {[gate_bar 2] + 0.15}]
-rect via1 [expr {-[gate_bar 2] - 0.13}] [expr {$bar_bottom + 0.1}] \
-    [expr {-[gate_bar 2] + 0.13}] [expr {$bar_top - 0.1}]
+output [first_drain a1 1] [gate_bar 2] -1
+stack [expr {-[gate_bar 1]}] $middle m3
 
-# Transmission gate in the first B stage. Its nfet gate is tied up to VDD and its pfet
-# gate down to VSS on metal4, so that both rings stay apart.
+# Transmission gate in the first B stage. Its nfet gate runs out to a metal1 tie up to
+# VDD beyond the outer stripe, and its pfet gate to a tie down to VSS on the inner side.
 if {[dict get $size(tg_n) nf] != 1 || [dict get $size(tg_p) nf] != 1} {
     error "the transmission gate is drawn with one finger a side"
 }
 set tg_x $x(1)
-device $nfet $size(tg_n) $tg_x [expr {$n_top - [finger $size(tg_n)] / 2}] 1 $middle $middle
-device $pfet $size(tg_p) $tg_x [expr {$p_bottom + [finger $size(tg_p)] / 2}] 1 $middle $middle
-lassign [pads $size(tg_n) $size(tg_p)] n_low n_high p_low p_high
-ring $tg_x $reach(1) [list $n_low $n_high] 1
-ring $tg_x $reach(1) [list $p_low $p_high] -1
 set tie_n [expr {$tg_x + $reach(1) + 0.45}]
 set tie_p [expr {$tg_x - $reach(1) - 0.45}]
-stack $tie_n $n_low m4
-stack $tie_p $p_high m4
-rect m4 [expr {$tie_n - 0.2}] [expr {$n_low - 0.25}] [expr {$tie_n + 0.2}] [expr {$vdd_y + 0.25}]
-via via3 $tie_n $vdd_y
-rect m4 [expr {$tie_p - 0.2}] [expr {$vss_y - 0.25}] [expr {$tie_p + 0.2}] [expr {$p_high + 0.25}]
-via via3 $tie_p $vss_y
+device $nfet $size(tg_n) $tg_x 1 n $middle $middle
+device $pfet $size(tg_p) $tg_x 1 p $middle $middle
+straps $size(tg_n) n $tg_x -1 $tie_n
+straps $size(tg_p) p $tg_x 1 $tie_p
+set n_pad [lindex [pad_rows $size(tg_n) n] 0]
+set p_pad [lindex [pad_rows $size(tg_p) p] 0]
+rect m1 [expr {$tie_n - 0.15}] [expr {$n_pad - 0.115}] [expr {$tie_n + 0.15}] $vdd_y
+rect m1 [expr {$tie_p - 0.15}] $vss_y [expr {$tie_p + 0.15}] [expr {$p_pad + 0.115}]
 
 # b1 from the outer stripes to the next gate, datab on the inner stripes
-set tg_offset [lindex [stripes $size(tg_n)] end]
-rect m2 [expr {$tg_x + $tg_offset - 0.13}] $bar_bottom [expr {[gate_bar 2] + 0.15}] $bar_top
-rect via1 [expr {[gate_bar 2] - 0.13}] [expr {$bar_bottom + 0.1}] \
-    [expr {[gate_bar 2] + 0.13}] [expr {$bar_top - 0.1}]
-set datab_x [expr {$tg_x - $tg_offset - 0.1}]
-rect m2 [expr {$datab_x - 0.25}] $bar_bottom [expr {$tg_x - $tg_offset + 0.13}] $bar_top
+lassign [stripes $size(tg_n)] tg_inner tg_outer
+output [expr {$tg_x + $tg_outer}] [gate_bar 2] 1
+set datab_x [expr {$tg_x + $tg_inner}]
+rect m2 [expr {$datab_x - 0.13}] [expr {$middle - 0.15}] [expr {$datab_x + 0.13}] [expr {$middle + 0.15}]
 
 # datab on metal3 from the input inverter to both first stages
-set a1_pad [expr {-[gate_bar 1]}]
-rect m3 [expr {$a1_pad - 0.25}] [expr {$middle - 0.17}] [expr {$datab_x + 0.19}] [expr {$middle + 0.17}]
-stack $a1_pad $middle m3
-via via2 0 $middle
+rect m3 [expr {-[gate_bar 1] - 0.37}] [expr {$middle - 0.17}] [expr {$datab_x + 0.19}] [expr {$middle + 0.17}]
+via via2 [expr {($in_low + $in_high) / 2}] $middle
 via via2 $datab_x $middle
 
-# outputs: metal2 and metal3 from the final stage to the block edge
-foreach sign {-1 1} name {A B} track [list $track_a $track_b] {
-    set inner [expr {$x(4) + [drain_offset 4] - 0.13}]
-    rect m3 [expr {$sign * $edge}] $bar_bottom [expr {$sign * $inner}] $bar_top
-    rect via2 [expr {$sign * ($edge - 0.1)}] [expr {$bar_bottom + 0.1}] [expr {$sign * ($inner + 0.1)}] [expr {$bar_top - 0.1}]
-    tag $name m3 [expr {$sign * $edge}] $bar_bottom [expr {$sign * ($edge - 0.6)}] $bar_top
-
-    # latch taps: own latch half's drains, then the other half's gate
-    set far [expr {-[gate_bar latch]}]
-    rect m3 [expr {$sign * $inner}] [expr {$track - 0.17}] [expr {$sign * ($far - 0.25)}] [expr {$track + 0.17}]
-    via via2 [expr {$sign * ($x(latch) + ([drain_offset latch] + $reach(latch)) / 2)}] $track
-    stack [expr {$sign * $far}] $track m3
+# outputs: metal3 ports at the block edge
+foreach sign {-1 1} name {A B} {
+    set port [expr {$sign * ($edge - 0.5)}]
+    via via2 $port $middle
+    tag $name m3 [expr {$sign * $edge}] [expr {$middle - 0.2}] [expr {$sign * ($edge - 0.8)}] [expr {$middle + 0.2}]
 }
 
 # rails with their taps
@@ -314,12 +361,12 @@ rect nwell -$edge [expr {$p_bottom - 0.6}] $edge $height
 tag VDD m3 -$edge $vdd_bottom $edge $height
 tag VSS m3 -$edge 0 $edge $rail
 
-# DATA up on metal4 to the input gate's corner
-lassign [pads $size(in_n) $size(in_p)] data_y
-set data_x [expr {-$reach(in) - 0.45}]
+# DATA down on metal4 from the top edge to the far strap of the input pfet
+set data_x [gate_bar in]
+set data_y [lindex [pad_rows $size(in_p) p] end]
 stack $data_x $data_y m4
-rect m4 [expr {$data_x - 0.2}] 0 [expr {$data_x + 0.2}] [expr {$data_y + 0.25}]
-tag DATA m4 [expr {$data_x - 0.2}] 0 [expr {$data_x + 0.2}] 0.4
+rect m4 [expr {$data_x - 0.2}] [expr {$data_y - 0.25}] [expr {$data_x + 0.2}] $height
+tag DATA m4 [expr {$data_x - 0.2}] [expr {$height - 0.4}] [expr {$data_x + 0.2}] $height
 
 gds write lvds_predriver
 quit -noprompt

@@ -26,7 +26,7 @@ STAGE_GAIN = 4.0
 TAPER = 3
 PRE_RATIO = 2.25
 PRE_LENGTH = 0.35
-PRE_DRIVE = 1.9
+PRE_DRIVE = 1.95
 LATCH = 0.125
 LATCH_RATIO = 2.0
 INPUT_CAP = 50e-15
@@ -146,9 +146,10 @@ def main():
 
     # stage -1 has a weak pfet, so the final pfet turns on ahead of the final nfet and the A and B
     # crossing moves up. That pfet is drawn at PRE_LENGTH with the drive of a PRE_DRIVE x wn pfet at
-    # l = 0.15 (set in crossing runs). A long pfet loses more drive at 1.71 V than a short one,
-    # which lifts the crossing where the target rises. Stage -2 keeps the size of the short
-    # equivalent, and its slow edge into the long gate is part of the setting.
+    # l = 0.15, set in crossing runs on the extracted blocks, whose parasitics slow stage -2 into
+    # it. A long pfet loses more drive at 1.71 V than a short one, which lifts the crossing where
+    # the target rises. Stage -2 keeps the size of the short equivalent, and its slow edge into the
+    # long gate is part of the setting.
     stage_cap = width_n * unit_n + width_p * unit_p
     stages = []
     for index in range(1, TAPER + 1):
