@@ -30,7 +30,7 @@ layout:
 prbs-source:
 	$(PYTHON) bench/prbs7.py
 
-sim: setup
+sim: setup layout
 	signoff sim signoff/lvds_tx.toml prbs --corner tt --out build/sim
 
 plots: sim
@@ -62,7 +62,7 @@ crossings: setup layout
 	  tail -n 1 build/crossings-$$point.log; \
 	done; exit $$status
 
-latch-effect: setup
+latch-effect: setup layout
 	bash bench/latch_effect.sh
 
 clean:

@@ -1,26 +1,40 @@
 #!/usr/bin/env bash
-# crossing, skew, step per edge and ripple of the product and of a copy without the
-# predriver latch (bench/no_latch.patch), on the schematic at the five corners
+# crossing, skew, step per edge and ripple of the product and of a copy whose predriver is
+# drawn without its cross-coupled latch (bench/no_latch.patch), on the extracted blocks at the
+# five corners
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${LATCH_OUT:-$root/build/latch_effect}
+jobs=${JOBS:-$(nproc)}
 corners="tt ss_cold ss_hot ff_hot ff_hot_low"
+magicrc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 rm -rf "$out"
 mkdir -p "$out"
 
 for variant in product no_latch; do
     tree=$out/$variant/tree
-    mkdir -p "$tree"
-    cp -r "$root/netlist" "$root/bench" "$root/signoff" "$root/lvds_tx" "$tree/"
+    mkdir -p "$tree/build/layout"
+    cp -r "$root/netlist" "$root/bench" "$root/signoff" "$root/lvds_tx" "$root/layout" "$tree/"
+    cp "$root"/build/layout/*.gds "$root"/build/layout/*.log "$tree/build/layout/"
     if [ "$variant" = no_latch ]; then
         patch -s -p1 -d "$tree" --no-backup-if-mismatch <"$root/bench/no_latch.patch"
     fi
-    # signoff sim exits non-zero on a missed row, so a run is judged by its values below
-    for corner in $corners; do
-        (cd "$tree" && signoff sim signoff/lvds_tx.toml crossing kick prbs --corner "$corner" \
-            --schematic --samples 0 --out "$out/$variant/$corner") >"$out/$variant/$corner.log" 2>&1 || true
-    done
+
+    # both variants redraw the predriver the same way
+    rm -f "$tree/build/layout/lvds_predriver.gds"
+    (cd "$tree/build/layout" && magic -dnull -noconsole -rcfile "$magicrc" ../../layout/lvds_predriver.tcl \
+        </dev/null >lvds_predriver.log 2>&1)
+    [ -s "$tree/build/layout/lvds_predriver.gds" ] \
+        || { echo "latch effect: no predriver layout for $variant, see $tree/build/layout/lvds_predriver.log"; exit 1; }
+
+    # signoff sim exits non-zero on a missed row, so the run is judged by its values below
+    (cd "$tree" && signoff sim signoff/lvds_tx.toml crossing kick prbs --corner "${corners// /,}" \
+        --samples 0 -j "$jobs" --out "$out/$variant/run") >"$out/$variant/run.log" 2>&1 || true
+
+    # only lvds_bias may come from its schematic
+    grep -q "Schematic of lvds_bias;" "$out/$variant/run.log" \
+        || { echo "latch effect: $variant did not run on the extracted blocks, see $out/$variant/run.log"; exit 1; }
 done
 
 python3 - "$out" $corners <<'PY'
@@ -32,16 +46,14 @@ rows = ["crossing_rising_data", "crossing_falling_data", "skew_rising_data", "sk
         "vcm_step_rising_data", "vcm_step_falling_data", "vcm_ripple", "eye_height"]
 values = {}
 for variant in ("product", "no_latch"):
-    for corner in corners:
-        path = f"{out}/{variant}/{corner}/spec/values.csv"
-        try:
-            handle = open(path)
-        except OSError:
-            sys.exit(f"latch effect: {path} is missing, see {out}/{variant}/{corner}.log")
-        with handle:
-            for record in csv.DictReader(handle):
-                if record["where"] == corner:
-                    values[variant, record["row"], corner] = (float(record["value"]), record["unit"])
+    path = f"{out}/{variant}/run/spec/values.csv"
+    try:
+        handle = open(path)
+    except OSError:
+        sys.exit(f"latch effect: {path} is missing, see {out}/{variant}/run.log")
+    with handle:
+        for record in csv.DictReader(handle):
+            values[variant, record["row"], record["where"]] = (float(record["value"]), record["unit"])
 
 missing = [(v, r, c) for v in ("product", "no_latch") for r in rows for c in corners
            if (v, r, c) not in values]

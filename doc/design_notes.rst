@@ -43,14 +43,55 @@ Predriver crossing set by the wrong stage
    must be kept in layout.
 
 Predriver path mismatch
-   A first A-path inverter of 1/2.5 um made A 10 ps late, and 2/5 um made it 15 ps early. The
-   1.2/3 um inverter leaves -0.4 to 5.3 ps of path mismatch over the corners and crossings.
+   A first A-path inverter of 1/2.5 um made A 10 ps late, and 2/5 um made it 15 ps early. On
+   the drawn predriver the transmission gate's delay grew most at ss_cold, and with a 1/2.5 um
+   gate the A to B path difference spread over 7 ps across the corners. A 1.5/3.75 um gate with
+   a 1.65/4.1 um first A inverter brings the spread to 5.3 ps.
 
 Skew at VDD/2 against a crossing above mid-swing
    The predriver's first skew figure compared the VDD/2 instants of A and B and read 15 to
    26 ps. With the crossing held near 0.6 VDD and 40 ps edges, that offset is geometry, not
    skew. The crossing bench now measures the skew at the corner's equal dead-time level, which
    is what sets the dead times, and reads 7 ps or less at the three corners.
+
+Latch that did no work
+   With the first latch (1.5 um nfet, 12 um pfet) deleted, the crossing moved by 0.004 VDD and
+   the skew by 0.5 ps at tt, so it neither set the crossing nor aligned the edges. The latch is
+   now an eighth of the final nfet with a pfet twice that (3 and 6 um). It holds each gate until
+   the other has moved, and its nfet-heavy pair pulls the crossing down against stage -1. The
+   comparison run with the latch removed is recorded in the latch comparison (``make
+   latch-effect``).
+
+Crossing at ff, 1.71 V, 105 C
+   With the 250 um switches the equal dead-time point rises from 0.64 VDD at ff_hot to
+   0.72 VDD at ff_hot_low, and no width or ratio of short devices in stage -1, the final stage
+   or the latch (nor low- or high-threshold devices) moved the crossing with it. The gap stayed
+   near 0.07 VDD. A stage -1 pfet at L = 0.35 um fixed it. A long pfet loses more drive at
+   1.71 V than a short one (0.38 against 0.44 of an L = 0.15 um device at ff_hot), which
+   lifts the crossing where the target rises. On the schematic the crossing error is then
+   within 0.03 VDD and the skew within 5 ps at the five corners.
+
+Crossing moved by the drawn predriver
+   The predriver that was centred on its schematic missed on the extracted blocks: at tt the
+   rising-data crossing error went from 0.022 to 0.069 VDD and the skew from 3.5 to 13.1 ps.
+   Adding the extracted devices alone to the schematic changed nothing, and adding the
+   extracted capacitances did. Most of it was the wiring on the inner nodes (27.5 fF on a3 and
+   on b3, 13.3 fF on a2 and on b2, 5.8 to 6.0 fF on a1 and b1, 10.9 fF on datab), which slows
+   stage -2 into the long stage -1 pfet. The A and B wiring was balanced (47.4 and 47.9 fF in
+   the predriver). The layout now starts every device at its column's inner side with the gate
+   bar there, draws metal2 only as short jumpers and uses fingers of at most 4.5 um, which cut
+   a3 and b3 to 22.3 fF, a2 and b2 to 9.4 fF and A and B to 30.5 fF. Most of what remains on
+   a3 and b3 belongs to the final pfet's own gate contacts. The stage -1 pfet (44.5 um), the
+   first A inverter and the B-path transmission gate were then trimmed in crossing runs on the
+   extracted blocks. The schematic now reads 0.055 VDD low at ss_cold on rising data, because it
+   has none of the drawn devices' fringe capacitance, and the extracted blocks are what the
+   rows judge.
+
+Model bins and finger width
+   Splitting the 5.2 um stage -2 pfet into two 2.6 um fingers lowered the crossing at ff_hot by
+   0.08 VDD on the schematic, because the kit's models are binned by finger width and the two
+   fingers fall in the next bin. The stage -2 pfet, the input pfet and the latch pfets stay
+   single fingers, contacted at both ends.
 
 Common-mode step at each data edge
    Every data edge lifted the common mode for about 0.5 ns, always upward: 34 mV at tt and

@@ -1,12 +1,13 @@
 Design review
 =============
 
-The plan of lvds_tx was reviewed against the specification before any design work, by
-working concrete cases through it at the worst corner. Each row below gives the failing case,
-its severity, the fix or the reason for none, and the run that covers it. The results are from
-``signoff run signoff/lvds_tx.toml`` on the schematic netlists with estimated wire loads, plus
-the crossing runs named in the row. No block is drawn yet, so no result is from an extracted
-layout.
+The plan of lvds_tx was reviewed against the specification before any design work, and the
+first circuit was reviewed again before layout, by working concrete cases through it at the
+worst corner. Each row below gives the failing case, its severity, the fix or the reason for
+none, and the run that covers it. Unless a row says otherwise, the results are from
+``signoff run signoff/lvds_tx.toml`` on this revision at the five corners (tt, ss_cold,
+ss_hot, ff_hot and ff_hot_low), with the bridge, predriver, divider and OTA extracted from
+their layouts and only lvds_bias simulated from its SPICE netlist.
 
 .. list-table::
    :header-rows: 1
@@ -23,82 +24,135 @@ layout.
        per edge. At ss_cold VCTRL is kicked below the OTA's range.
      - serious
      - Cc is two equal cap_mim_m3_1 halves (0.7 pF each) from VCTRL to OUTP and to OUTN.
-     - prbs ``vcm_ripple``: 31.2 to 48.1 mV over the three corners. kick: VCTRL moves 14.6 mV
-       (tt) and 12.7 mV (ss_cold) at one data edge. stab with 0 and 5 pF: 73.7 degrees or more.
+     - prbs ``vcm_ripple``: 25.0 to 31.1 mV over the five corners. kick ``vctrl_kick``: 5.8 to 7.8 mV at one data edge. stab with 0 and 5 pF:
+       72.0 degrees or more (ff_hot, 5 pF).
    * - R2
      - MPT in triode. At ss_cold its output conductance turns each TOP fall into extra top
        current and a 30 to 70 mV common-mode step per edge.
      - serious
      - MPT saturated at every corner with V_SD − V_dsat of 50 mV or more.
-     - dc ``mpt_saturation``: 150 mV at ss_cold, 82 mV at ss 1.71 V 105 C.
+     - dc ``mpt_saturation``: 71.3 mV at ff_hot_low, 73.1 mV at ss_hot, 128.9 mV at ss_cold.
    * - R3
      - MPT of 140 µm pfet_01v8 carries about 0.2 mA at ss_cold against a 3.7 mA tail, so the
        OTA rails and VCM collapses.
      - serious
-     - MPT is pfet_01v8_lvt. It became 2000/0.5 µm rather than the planned 0.4 to 0.6 mm at
-       L = 0.35 µm, because no width at 0.35 µm met both the saturation margin when hot and
-       the VCTRL range at ff_hot (design notes).
-     - dc ``vctrl_range_high`` 164 mV (ff_hot), ``vctrl_range_low`` 425 mV (ss_cold).
-       ``vcm_static`` 1.1979 to 1.1981 V, ``vcm_static_mismatch`` 1.1921 to 1.2040 V.
+     - MPT is pfet_01v8_lvt, now 2800/0.5 µm. The planned 0.4 to 0.6 mm at L = 0.35 µm met
+       either the saturation margin when hot or the VCTRL range at ff_hot, never both (design
+       notes).
+     - dc ``vctrl_range_high`` 125.4 mV (ff_hot), ``vctrl_range_low`` 450.4 mV (ss_cold). ``vcm_static``
+       1.1985 to 1.1997 V, ``vcm_static_mismatch`` 1.1928 to 1.2078 V.
    * - R4
      - The VCTRL pull-up gated by ENB conducts while enabled and holds VCTRL at VDD, and
        VCTRL floats while disabled.
      - serious
      - The pull-up gate is ENBUF, a buffered EN from lvds_bias.
-     - enable ``vctrl_disabled``: under 0.001 mV from VDD at every corner. ``idle_current``:
-       15.7 µA at ff_hot, 0.02 µA at tt. ``vcm_static`` met.
+     - enable ``vctrl_disabled``: under 0.0001 mV from VDD at every corner. ``idle_current``:
+       7.8 µA at ff_hot, 0.01 µA at tt.
    * - R5
      - Switches sized to a 0.25 pF gate budget leave BOT at 0.45 to 0.6 V at ss_cold, below
        what the tail and cascode need.
      - serious
-     - Switches sized first at ss_cold: MP 500/0.15 µm, MN 200/0.15 µm, final predriver
-       stages sized for about 0.5 pF per leg.
-     - dc ``bot_headroom`` 0.718 V and ``tail_saturation`` 134 mV at ss_cold.
-       ``supply_power`` 8.41 mW at tt. Crossing bench (whole circuit): switch-gate edges of
-       48.5 to 58.4 ps (tt), 59.0 to 61.1 ps (ss_cold) and 44.8 to 59.0 ps (ff_hot), 20 to
-       80 %.
+     - Switches sized first at ss_cold: MN 200/0.15 µm, MP first 500/0.15 µm and now
+       250/0.15 µm (R13). The final predriver stages are sized for the switch gates and
+       the drawn wiring.
+     - dc ``bot_headroom`` 0.717 V and ``tail_saturation`` 130.9 mV at ss_cold. ``supply_power``
+       8.19 mW at tt. Crossing bench: switch-gate edges of 49.7 to 82.5 ps over the five corners, 20 to 80 %.
    * - R6
      - The NMOS switch is no cascode at tt and ff_hot. BOT exceeds the low output level, so MN
        is in triode and BOT exchanges about 0.1 pC with the outputs at each edge.
      - minor
-     - Accepted and budgeted.
-     - prbs ``vcm_ripple`` at ff_hot: 48.1 mV against 80 mV.
+     - Accepted and budgeted. The step runs of R13 showed the NMOS side to carry about a fifth
+       of the PMOS switches' channel charge.
+     - prbs ``vcm_ripple`` at ff_hot: 26.0 mV against 80 mV.
    * - R7
      - A fixed crossing target of 0.65 VDD leaves a 20 to 40 mV step at ss_cold, because the
        equal dead-time point moves with the corner.
      - minor
-     - The crossing is set by the ratio of the stage before the final inverters. The target
-       of each corner is taken from the switch thresholds with body effect at the moment.
-     - crossing bench, targets 0.615 (tt), 0.577 (ss_cold) and 0.630 (ff_hot) VDD. Crossing
-       error 0.043 VDD at most. At ff, 1.71 V and 105 C the error is 0.099 VDD, which is
-       listed as unmet in the pending list.
+     - The crossing is set by the stage before the final inverters and the latch. The target of
+       each corner is taken from replica switch fingers biased at the probed TOP, BOT and
+       outputs (R14).
+     - crossing ``crossing_rising_data`` −0.023 to 0.023 VDD, ``crossing_falling_data`` −0.005 to 0.025 VDD, against ±0.05 VDD at the five corners.
    * - R8
      - The A and B paths differ by one inversion, so the skew moves in opposite directions for
        rising and falling data.
      - minor
      - A transmission gate that is always on stands in for the missing inversion.
-     - crossing bench, skew at the equal dead-time level: −3.7 to 7.0 ps at the three corners.
-       At ff, 1.71 V and 105 C it is −12.3 and 20.9 ps, listed as unmet.
+     - crossing ``skew_rising_data`` −4.4 to 3.9 ps, ``skew_falling_data`` −6.0 to 0.9 ps, at the equal
+       dead-time level.
    * - R9
      - Power counted at twice the real switching rate, with too small a gate load.
      - minor
      - Recomputed with the real gate load.
-     - prbs ``supply_power`` 8.41 mW at tt.
+     - prbs ``supply_power`` 8.19 mW at tt.
    * - R10
      - Rows that the specification sets on extracted layouts can pass on the hand-written
        schematics. A layout that adds unequal capacitance to A and B would raise the ripple
        while LVS still matches and prbs still simulates the schematic.
      - serious
-     - The dc, prbs, stab, enable and model benches must run on the extracted bridge,
-       predriver, divider and OTA, with only the bias as schematic, and fail on a missing or
-       stale extraction.
-     - Not built yet: no block is drawn. The rule stands in the pending list, and every
-       figure above is marked as schematic.
+     - The whole-circuit benches run on the extracted bridge, predriver, divider and OTA, with
+       only lvds_bias from its schematic. The drawn blocks' schematics hold no estimated wire
+       loads.
+     - Every row above and below comes from the extracted blocks, and the run's note names
+       lvds_bias as the one block simulated from SPICE. The predriver's drawn wiring moved the
+       crossing, as the design notes record.
    * - R11
      - The top source was sized cold, but its headroom is worst at ss, 1.71 V and 105 C,
-       where the hole mobility is lower. The signoff corners omit that crossing.
+       where the hole mobility is lower.
      - serious
-     - MP and MPT sized for ss at 1.71 V at both −40 and 105 C. Rows for dc and prbs at
-       ss, 1.71 V, 105 C are kept in the configuration.
-     - ss 1.71 V 105 C: ``mpt_saturation_slow_hot`` 82 mV, ``vcm_static_slow_hot``
-       1.1976 V, ``vdiff_slow_hot`` 352 mV, eye 682 mV, ripple 45.8 mV, no bit errors.
+     - MP and MPT sized for ss at 1.71 V at both −40 and 105 C. That point is now the locked
+       corner ss_hot, so its own rows were dropped.
+     - ``mpt_saturation`` at ss_hot: 73.1 mV.
+   * - R12
+     - The cross-coupled latch did no work: deleting it moved the crossing by 0.004 VDD and the
+       skew by 0.5 ps at tt.
+     - serious
+     - The latch is sized to pull the slower gate through the crossing, so that it sets the
+       crossing and aligns the A and B edges.
+     - ``make latch-effect`` (schematic, five corners), recorded in the latch section of the
+       predriver notes: @LATCH@.
+   * - R13
+     - The common mode jumped about +30 mV at every data edge, always upward, and more when
+       hot, with the cause unknown.
+     - serious
+     - Found by runs to be the channel charge of the PMOS switches (design notes). MP went from
+       500 to 250 µm and MPT from 2000 to 2800 µm to keep its margin. Own rows
+       ``vcm_step_rising_data`` and ``vcm_step_falling_data`` at every corner.
+     - kick: 17.0 to 23.0 mV (rising) and 15.7 to 23.5 mV (falling) against 15 mV, unmet after three recorded
+       attempts and listed in the pending list. The PRBS7 ripple at ff_hot_low fell from
+       54.1 mV on the first circuit to 28.3 mV.
+   * - R14
+     - The dc and crossing benches read device parameters of drawn blocks, which extraction
+       renumbers.
+     - serious
+     - dc and crossing take headroom and thresholds from net voltages and from replica kit
+       devices in the bench, one finger of each probed device biased by copies of its nets.
+     - Every locked and own row prints a figure on the extracted blocks at every corner in
+       this run. On the schematic at tt the replica switch fingers give the same crossing
+       target as the bridge's own devices (within 0.0005 VDD at every corner).
+   * - R15
+     - Extraction is capacitance only, so a thin strap on VDD or TOP could take the top
+       source's margin while every extracted row still passes.
+     - serious
+     - The output-current nets of the bridge are drawn for under 10 mV at 3.7 mA, fed from
+       both ends, and ``make layout`` prints each drop from the drawn geometry. The ground
+       of lvds_bias must come from the bridge's tail source bus (integration rules in the
+       README).
+     - Printed drops: VDD 0.57, TOP 1.75, OUTP and OUTN 1.25, BOT 1.18, TAIL 0.65 and VSS 0.54 mV. ``mpt_saturation_drawn`` (margin less the VDD and TOP drops):
+       70.8 mV at ss_hot and 69.0 mV at ff_hot_low.
+   * - R16
+     - ss 1.71 V 105 C and ff 1.71 V 105 C were not signoff corners.
+     - serious
+     - Both are locked corners now (ss_hot and ff_hot_low), with the mismatch row at each.
+     - This run, five corners, 30 mismatch samples at each.
+   * - R17
+     - Voltage injection at VCMS, driven from about 10 kΩ into about 60 fF, reads the phase
+       margin a few degrees high.
+     - minor
+     - stab by Tian's method at the same point, with the voltage-injection margin printed
+       beside it.
+     - stab at tt with 5 pF: 74.6 degrees by Tian's method against 78.0 degrees by voltage injection alone, so injection alone reads 3.4 degrees high. vref_step at tt (``signoff sim signoff/lvds_tx.toml vref_step --at ctrace=5e-12``, extracted): no overshoot and a 17.8 ns rise, as a loop with 75 degrees of margin should give. Over the five corners the margin is 72.0 to 82.6 degrees.
+   * - R18
+     - The kick row ran only at tt and ss_cold.
+     - minor
+     - kick runs at every corner.
+     - ``vctrl_kick`` 5.8 to 7.8 mV at one data edge.

@@ -12,27 +12,42 @@ lvds_tx is a 1 Gb/s LVDS transmitter for the pixel-data port of an image sensor,
 
 ## Results
 
-The figures below are from `signoff run signoff/lvds_tx.toml` on this revision (its `build/signoff/lvds_tx/spec/table.md`). Every figure comes from the schematic netlists in `netlist/` with estimated wire loads, because no block is drawn yet. Rows that the specification sets on extracted layouts are therefore not yet signed off.
+The figures below are from `signoff run signoff/lvds_tx.toml` on this revision (its `build/signoff/lvds_tx/spec/table.md`), at the five corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low. The bridge, predriver, divider and OTA are simulated from their extracted layouts (capacitance only). lvds_bias is not drawn and is the one block simulated from its SPICE netlist, which is why signoff prints each row as met "on the schematic" and does not sign the whole circuit off.
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
-| \|VOUTP − VOUTN\| in each static data state | 250 to 400 | 353.1 | mV | ss_cold | schematic |
-| Static VCM, without trim | 1.125 to 1.275 | 1.1979 | V | ff_hot | schematic |
-| Static VCM, 30 mismatch samples at each corner | 1.125 to 1.275 | 1.1921 | V | ss_cold, sample 14 | schematic |
-| VCM ripple, PRBS7 at 1 Gb/s, 2 pF trace | at most 80 | 48.1 | mV | ff_hot | schematic |
-| Eye height, PRBS7 at 1 Gb/s, 2 pF trace | at least 400 | 667.7 | mV | ff_hot | schematic |
-| Eye height at 1.5 Gb/s (stretch) | at least 350 | 609.6 | mV | ff_hot | schematic |
-| Loop phase margin, 0 and 5 pF trace | at least 55 | 73.7 | deg | ff_hot, 5 pF | schematic |
-| VCM settling after enable, within 25 mV | at most 1000 | 205.4 | ns | ss_cold | schematic |
-| Supply power, PRBS7 at 1 Gb/s | at most 16 | 8.41 | mW | tt | schematic |
-| Bit errors, PRBS7 at 1 Gb/s | 0 | 0 | | every corner | schematic |
+| \|VOUTP − VOUTN\| in each static data state | 250 to 400 | 348.3 to 350.0 | mV | ss_cold, ff_hot | extracted |
+| Static VCM, without trim | 1.125 to 1.275 | 1.1985 | V | ff_hot_low | extracted |
+| Static VCM, 30 mismatch samples at each corner | 1.125 to 1.275 | 1.1928 to 1.2078 | V | ss_cold, ff_hot sample 28 | extracted |
+| VCM ripple, PRBS7 at 1 Gb/s, 2 pF trace | at most 80 | 31.1 | mV | ss_cold | extracted |
+| Eye height, PRBS7 at 1 Gb/s, 2 pF trace | at least 400 | 677.6 | mV | ff_hot | extracted |
+| Eye height at 1.5 Gb/s (stretch) | at least 350 | 620.4 | mV | ss_cold | extracted |
+| Loop phase margin, 0 and 5 pF trace | at least 55 | 72.0 | deg | ff_hot, 5 pF | extracted |
+| VCM settling after enable, within 25 mV | at most 1000 | 274.8 | ns | ss_cold | extracted |
+| Supply power, PRBS7 at 1 Gb/s | at most 16 | 8.19 | mW | tt | extracted |
+| Bit errors, PRBS7 at 1 Gb/s | 0 | 0 | | every corner | extracted |
 | Model eye against transistors | at most 20 | not built | mV | | |
+
+The project's own rows are in `signoff/lvds_tx.toml`: headroom of the top source (also less the drawn VDD and TOP drops), tail and OTA output, the disabled state, the switch-gate crossing and skew, the control-voltage kick and the common-mode step at one data edge. All are met in the same run except the common-mode step at each data edge, 15.7 to 23.5 mV against 15 mV, which is listed with its three recorded attempts in `signoff/pending`. That list, which CI prints, holds every figure not yet met and every part of the specification not built yet. Each drawn block also has its own configuration (`signoff/lvds_bridge.toml` and the others), which runs Magic and KLayout DRC, netgen LVS and one row on the extracted block alone. The crossings that the signoff corners omit are run by `make crossings` outside CI and recorded in `doc/crossings.rst`. `make latch-effect` compares the predriver with and without its latch, recorded in `doc/latch.rst`.
 
 ![PRBS7 eye and common mode at tt](doc/prbs_tt.png)
 
-The plot above is made by `make plots` from the prbs run at tt (schematic, 2 pF of trace): the differential eye folded over two bits, and the common mode over the judged PRBS7 period.
+The plot above is made by `make plots` from the prbs run at tt (extracted blocks, 2 pF of trace): the differential eye folded over two bits, and the common mode over the judged PRBS7 period.
 
-The project's own rows (headroom of the top source, tail and OTA output, the disabled state, the switch-gate crossing and skew, the control-voltage kick at one data edge, and the slow and hot crossing at 1.71 V) are in `signoff/lvds_tx.toml` and are all met in the same run. What is not met or not built yet is listed in `signoff/pending`, which CI prints. The crossings that the signoff corners omit (slow and hot, and fast and hot, at 1.71 V, and passive corners against the transistor corners) are run by `make crossings` outside CI, and their results are recorded in `doc/crossings.rst`.
+## Layout
+
+![The four drawn blocks](doc/layout.png)
+
+The bridge, predriver, divider and OTA are drawn by one Magic script each in `layout/`, with the kit's device generators, and `make layout` writes their GDS files to `build/layout/`. The picture above is made by `make layout-plot` from those files. Each block's configuration in `signoff/` runs Magic and KLayout DRC and netgen LVS on it, and all four end in `SIGNOFF PASS` on this revision.
+
+| Block | Size (µm) | Area (µm²) | Extracted wiring (fF) | Own row over its corners (extracted) |
+|---|---|---|---|---|
+| lvds_bridge | 62 × 83 | 5205 | 1845 | vdiff 349.1 to 350.9 mV |
+| lvds_predriver | 52 × 18 | 951 | 188 | A to B path skew −2.74 to 2.18 ps |
+| lvds_divider | 4 × 26 | 116 | 2.7 | load on the 100 Ω differential 0.22 to 0.26 % |
+| lvds_ota | 44 × 39 | 1705 | 120 | phase margin with a bench stand-in, 74.2 degrees or more |
+
+The output-current nets of the bridge (VDD, TOP, OUTP, OUTN, BOT, TAIL and VSS) are drawn for under 10 mV of drop at 3.7 mA, fed from both ends, and `make layout` prints each drop from the drawn widths and lengths. The largest is 1.75 mV, on TOP. Extraction gives capacitance only, so these printed drops are the only account of wire resistance, and the top-source margin row less the VDD and TOP drops (`mpt_saturation_drawn`) keeps 69.0 mV at ff_hot_low.
 
 ## Integration
 
@@ -45,15 +60,15 @@ The project's own rows (headroom of the top source, tail and OTA output, the dis
 | DATA | CMOS data at up to 1 Gb/s, high puts OUTP above OUTN |
 | OUTP, OUTN | 100 Ω differential load, 1 pF of pad and up to 5 pF of trace on each side |
 
-The ground of lvds_bias must be taken from the tail source bus of lvds_bridge, not from a separate VSS strap. The tail copies the reference unit in lvds_bias, and each millivolt of ground offset between the two moves the output current by about 1 %.
+The ground of lvds_bias must be taken from the tail source bus of lvds_bridge, not from a separate VSS strap. The tail copies the reference unit in lvds_bias, so a ground offset between the two moves the output current. A 1 mV offset in series with the ground of lvds_bias moved vdiff from 349.31 to 352.49 mV (+0.9 %) in the dc bench at tt on the schematic netlists.
 
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the project's root:
 
 ```
-make sim     # PRBS7 at 1 Gb/s at tt: prints eye_mv, vcm_ripple_mv, power_mw and bit_errors
-make test    # the sizing tables, the pytest tests and signoff run on every configuration in signoff/
+make sim     # the layouts, then PRBS7 at 1 Gb/s at tt on the extracted blocks: eye_mv, vcm_ripple_mv, power_mw, bit_errors
+make test    # the sizing tables, the layouts, the pytest tests and signoff run on every configuration in signoff/
 ```
 
 `.ci/run` installs the Debian and Python packages first and then runs `make test`.
