@@ -59,8 +59,7 @@ Latch that did no work
    the skew by 0.5 ps at tt, so it neither set the crossing nor aligned the edges. The latch is
    now an eighth of the final nfet with a pfet twice that (3 and 6 um). It holds each gate until
    the other has moved, and its nfet-heavy pair pulls the crossing down against stage -1. The
-   comparison run with the latch removed is recorded in the latch comparison (``make
-   latch-effect``).
+   comparison run with the latch removed is recorded in Predriver latch (``make latch-effect``).
 
 Crossing at ff, 1.71 V, 105 C
    With the 250 um switches the equal dead-time point rises from 0.64 VDD at ff_hot to
@@ -92,6 +91,12 @@ Model bins and finger width
    0.08 VDD on the schematic, because the kit's models are binned by finger width and the two
    fingers fall in the next bin. The stage -2 pfet, the input pfet and the latch pfets stay
    single fingers, contacted at both ends.
+
+Crossing at fast, cold, high supply
+   At ff, 1.98 V, -40 C the equal dead-time point falls to 0.59 VDD while the predriver's
+   crossing stays near 0.67 VDD, so the rising-data crossing error is 0.077 VDD. At fs it is
+   0.051 VDD (extracted, ``make crossings``). Neither point is a signoff corner. No fix has been
+   made, and the figures are kept in Crossings outside the signoff corners.
 
 Common-mode step at each data edge
    Every data edge lifted the common mode for about 0.5 ns, always upward: 34 mV at tt and

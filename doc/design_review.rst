@@ -108,8 +108,9 @@ their layouts and only lvds_bias simulated from its SPICE netlist.
      - serious
      - The latch is sized to pull the slower gate through the crossing, so that it sets the
        crossing and aligns the A and B edges.
-     - ``make latch-effect`` (schematic, five corners), recorded in the latch section of the
-       predriver notes: @LATCH@.
+     - ``make latch-effect`` (extracted, five corners), recorded in Predriver latch: the latch
+       lowers the crossing by 0.013 to 0.025 VDD, the worst skew is 6.0 ps with it and 9.8 ps
+       without, and the ripple is 0.9 to 1.9 mV lower at four corners.
    * - R13
      - The common mode jumped about +30 mV at every data edge, always upward, and more when
        hot, with the cause unknown.

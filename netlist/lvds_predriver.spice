@@ -40,7 +40,7 @@ xb4_p B b3 VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=20 ad=26.1 as=26.1 pd=
 
 * cross-coupled latch, nfet an eighth of the final nfet and pfet twice the nfet. Each gate is
 * held until the other has moved, so neither edge runs ahead, and the nfet-heavy pair pulls the
-* crossing about 0.02 vdd down against stage 1. Without it the skew reaches 9 ps.
+* crossing 0.013 to 0.025 vdd down against stage 1. Without it the skew reaches 9.8 ps (drawn).
 xla_n A B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xla_p A B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xlb_n B A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
