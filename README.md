@@ -96,7 +96,7 @@ Raw files are read by `lvds_tx/raw.py`, a small NumPy reader of ngspice's binary
 | `lvds_tx/` | eye, ripple, bit-error, power and settling measurement, used by signoff as post scripts |
 | `signoff/` | the whole-circuit configuration, one configuration a drawn block, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, with the project's own inputs in `tests/cases/` |
-| `doc/` | the design review table, the design notes, the crossing results and the plots |
+| `doc/` | the design review table, the design notes, the crossing results, the latch comparison, the plots and the layout picture |
 
 ## Benches
 
