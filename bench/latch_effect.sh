@@ -8,24 +8,20 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 out=${LATCH_OUT:-$root/build/latch_effect}
 jobs=${JOBS:-$(nproc)}
 corners="tt ss_cold ss_hot ff_hot ff_hot_low"
-magicrc=$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
 rm -rf "$out"
 mkdir -p "$out"
 
 for variant in product no_latch; do
     tree=$out/$variant/tree
     mkdir -p "$tree/build/layout"
-    cp -r "$root/netlist" "$root/bench" "$root/signoff" "$root/lvds_tx" "$root/layout" "$tree/"
+    cp -r "$root/Makefile" "$root/netlist" "$root/bench" "$root/signoff" "$root/lvds_tx" "$root/layout" "$tree/"
     cp "$root"/build/layout/*.gds "$root"/build/layout/*.log "$tree/build/layout/"
     if [ "$variant" = no_latch ]; then
         patch -s -p1 -d "$tree" --no-backup-if-mismatch <"$root/bench/no_latch.patch"
     fi
 
     # both variants redraw the predriver the same way
-    rm -f "$tree/build/layout/lvds_predriver.gds"
-    (cd "$tree/build/layout" && magic -dnull -noconsole -rcfile "$magicrc" ../../layout/lvds_predriver.tcl \
-        </dev/null >lvds_predriver.log 2>&1)
-    [ -s "$tree/build/layout/lvds_predriver.gds" ] \
+    make -s -C "$tree" layout BLOCKS=lvds_predriver >"$out/$variant/layout.log" 2>&1 \
         || { echo "latch effect: no predriver layout for $variant, see $tree/build/layout/lvds_predriver.log"; exit 1; }
 
     # signoff sim exits non-zero on a missed row, so the run is judged by its values below
