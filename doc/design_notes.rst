@@ -156,6 +156,15 @@ Step ceiling of the kick bench
    extracted bridge (then drawn with 500 um switches), OTA and divider at tt the eye moved by 0.01 mV and the ripple by 0.11 mV
    (677.11 against 677.10 mV, 41.43 against 41.32 mV), and the run took 67 s instead of 110 s.
 
+Latch comparison on the schematic
+   The first latch comparison ran on the schematic with the latch deleted from the netlist. With
+   the predriver trimmed on its extracted layout, removing the latch there moved the schematic's
+   crossing towards its own centre, and the run read the skew as better without the latch
+   (worst 9.6 ps with it, 7.4 ps without). The comparison now draws the predriver without the
+   latch devices and runs both variants on the extracted blocks. The first script also took the
+   non-zero exit of ``signoff sim`` on a missed row for a failed run. It now judges each run by
+   its values and by the run's note that only lvds_bias came from a schematic.
+
 Layout
 ------
 
