@@ -31,11 +31,4 @@ xdnbn VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xdnbc VBNC ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdnbo VBO ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xupg PGATE ENBUF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire load
-cvbn VBN VSS 50f
-* estimated wire load
-cvbnc VBNC VSS 50f
-* estimated wire load
-cvbo VBO VSS 30f
 .ends lvds_bias
