@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables sizing layout prbs-source sim plots layout-plot test pytest signoff crossings latch-effect clean
+.PHONY: all setup tables sizing layout prbs-source sim layout-plot datasheet model-time test pytest signoff crossings latch-effect clean
 
 all: tables
 
@@ -33,11 +33,19 @@ prbs-source:
 sim: setup layout
 	signoff sim signoff/lvds_tx.toml prbs --corner tt --out build/sim
 
-plots: sim
-	$(PYTHON) -m lvds_tx.plot build/sim/spec/prbs/tt doc/prbs_tt.png
-
 layout-plot: layout
 	$(PYTHON) -m lvds_tx.layout_plot doc/layout.png $(foreach block,$(BLOCKS),build/layout/$(block).gds)
+
+# tables and curves of doc/datasheet.rst, from the signoff run of make test and two dc sweeps at tt
+datasheet: setup layout-plot
+	signoff sim signoff/lvds_tx.toml dc --corner tt --samples 0 --at vdd=1.71,1.8,1.98 -j $(JOBS) --out build/datasheet/vdd >build/datasheet-vdd.log
+	signoff sim signoff/lvds_tx.toml dc --corner tt --samples 0 --at temp=-40,27,105 -j $(JOBS) --out build/datasheet/temp >build/datasheet-temp.log
+	$(PYTHON) -m lvds_tx.datasheet build/signoff/lvds_tx build/datasheet doc
+
+# the model's PRBS15 against the transistor PRBS7 at tt, times from one model bench run
+model-time: setup layout
+	signoff sim signoff/lvds_tx.toml model --corner tt --samples 0 --out build/model-time >build/model-time.log
+	$(PYTHON) -m lvds_tx.model_bench times build/model-time/spec/model/tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -72,6 +72,8 @@ let tsat = v(xbridge.tail) - @m.xrmnt.msky130_fd_pr__nfet_01v8[vdsat]
 let csat = v(xbridge.bot) - v(xbridge.tail) - @m.xrmnc.msky130_fd_pr__nfet_01v8[vdsat]
 let dropp = v(xbridge.top) - v(OUTP)
 let dropn = v(xbridge.top) - v(OUTN)
+let lowp = v(OUTP) - v(xbridge.bot)
+let lown = v(OUTN) - v(xbridge.bot)
 
 * data high, then data low
 foreach state 1 2
@@ -92,11 +94,14 @@ foreach state 1 2
   meas tran s_csat find csat at=$when
   meas tran s_dropp find dropp at=$when
   meas tran s_dropn find dropn at=$when
+  meas tran s_lowp find lowp at=$when
+  meas tran s_lown find lown at=$when
   let vdiff_mv = s_vdiff*1000
   let bridge_ma = s_current*1000
   let mpt_sat_margin_mv = s_mptsat*1000
   let tail_margin_mv = 500*(s_tsat + s_csat - abs(s_tsat - s_csat))
   let mp_drop_mv = 500*(s_dropp + s_dropn - abs(s_dropp - s_dropn))
+  let mn_drop_mv = 500*(s_lowp + s_lown - abs(s_lowp - s_lown))
   echo "vdiff_mv = $&vdiff_mv"
   echo "vcm_v = $&s_vcm"
   echo "vctrl_v = $&s_vctrl"
@@ -105,6 +110,7 @@ foreach state 1 2
   echo "bot_v = $&s_bot"
   echo "tail_margin_mv = $&tail_margin_mv"
   echo "mp_drop_mv = $&mp_drop_mv"
+  echo "mn_drop_mv = $&mn_drop_mv"
 end
 
 * disabled, once leakage has lifted the floating outputs to vdd

@@ -18,7 +18,7 @@ xrmn routn rbot rbot 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.
 .tran 1p 27n 0 2p
 
 .control
-save v(vdd) v(xdut.a) v(xdut.b) v(xdut.xbridge.top) v(xdut.xbridge.bot) v(datasrc)
+save v(vdd) v(xdut.a) v(xdut.b) v(xdut.xbridge.top) v(xdut.xbridge.bot) v(data)
 save @m.xrmp.msky130_fd_pr__pfet_01v8[vth] @m.xrmn.msky130_fd_pr__nfet_01v8[vth]
 run
 
@@ -55,6 +55,15 @@ meas tran b_fall_s trig v(xdut.b) val=$&high_level fall=3 targ v(xdut.b) val=$&l
 meas tran b_rise_s trig v(xdut.b) val=$&low_level rise=3 targ v(xdut.b) val=$&high_level rise=3
 let gate_edge_min_ps = 1e12*min(min(a_fall_s, a_rise_s), min(b_fall_s, b_rise_s))
 let gate_edge_max_ps = 1e12*max(max(a_fall_s, a_rise_s), max(b_fall_s, b_rise_s))
-print gate_edge_min_ps gate_edge_max_ps
+let gate_edge_mean_ps = 0.25e12*(a_fall_s + a_rise_s + b_fall_s + b_rise_s)
+print gate_edge_min_ps gate_edge_max_ps gate_edge_mean_ps
+
+* DATA at the pin to the switch-gate crossing, third edge of each direction
+let half_supply = supply_v/2
+meas tran data_rise when v(data)=$&half_supply rise=3
+meas tran data_fall when v(data)=$&half_supply fall=3
+let delay_rise_ps = 1e12*(t_rise - data_rise)
+let delay_fall_ps = 1e12*(t_fall - data_fall)
+print delay_rise_ps delay_fall_ps
 quit
 .endc

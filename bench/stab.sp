@@ -35,12 +35,12 @@ foreach state 1 0
   print vdiff_state_mv
   alter @vinject[acmag]=1
   alter @iinject[acmag]=0
-  ac dec 40 1k 10g
+  ac dec 40 1 10g
   let voltage_ratio = -v(vcms)/v(vcmsota)
   set voltage_plot = $curplot
   alter @vinject[acmag]=0
   alter @iinject[acmag]=1
-  ac dec 40 1k 10g
+  ac dec 40 1 10g
   let voltage_ratio = {$voltage_plot}.voltage_ratio
 
   * current into the ota side through vinject, and the return current from the divider
@@ -49,9 +49,15 @@ foreach state 1 0
   let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
   let loop_db = db(loop)
   let loop_deg = 180/pi*cph(loop)
+  if $state = 1
+    wrdata loop_high.txt loop_db loop_deg
+  else
+    wrdata loop_low.txt loop_db loop_deg
+  end
   meas ac ugf when loop_db=0 fall=1
   meas ac phase find loop_deg at=$&ugf
   let pm = 180 + phase
+  let loop_low_db = loop_db[0]
 
   * voltage injection alone, for comparison
   let voltage_db = db(voltage_ratio)
@@ -63,9 +69,11 @@ foreach state 1 0
   if $state = 1
     set pm_high = "$&pm"
     set ugf_high = "$&ugf"
+    set gain_high = "$&loop_low_db"
   else
     set pm_low = "$&pm"
     set ugf_low = "$&ugf"
+    set gain_low = "$&loop_low_db"
   end
 end
 
@@ -74,12 +82,16 @@ let pm_high = $pm_high
 let pm_low = $pm_low
 let ugf_high = $ugf_high
 let ugf_low = $ugf_low
+let gain_high = $gain_high
+let gain_low = $gain_low
 let pm_deg = pm_high
 let ugf_hz = ugf_high
+let loop_gain_db = gain_high
 if pm_low < pm_high
   let pm_deg = pm_low
   let ugf_hz = ugf_low
+  let loop_gain_db = gain_low
 end
-print pm_deg ugf_hz
+print pm_deg ugf_hz loop_gain_db
 quit
 .endc
