@@ -165,6 +165,17 @@ Latch comparison on the schematic
    non-zero exit of ``signoff sim`` on a missed row for a failed run. It now judges each run by
    its values and by the run's note that only lvds_bias came from a schematic.
 
+Noise analysis without an AC input
+   The first .noise run of the whole circuit aborted with "Too many iterations without
+   convergence" after its operating point, with the warning that its input source had no AC
+   value. The noise bench gives DATA's source ``ac 1``, and the run then converges at every
+   corner.
+
+Control measures in the kick bench
+   The kick bench's .meas lines used par() expressions. Once the deck gained a control section
+   that writes the waveform for the model, those measures looked for internal vectors that
+   .save had dropped and failed. The measures now run in the control section on let vectors.
+
 Layout
 ------
 
@@ -184,3 +195,38 @@ Units in the layout scripts
    Setting ``units microns`` at the start of a script changed how the kit's device generators
    read their parameters, and the devices came out wrong. The scripts keep Magic's default
    units and give every coordinate with an explicit ``um``.
+
+Integer division in the bias layout
+   The first lvds_bias script halved widths and lengths with ``$w / 2``, which Tcl evaluates as
+   integer division when w is a whole number, so devices of w = 1 or l = 1 sat 0.5 um off their
+   computed places (89 Magic DRC errors). The script divides by 2.0.
+
+Gate pads below the metal1 area rule
+   The unused gate contact pad of each l = 0.15 um device in lvds_bias was 0.29 by 0.23 um,
+   below the 0.083 um2 minimum metal1 area (met1.6). The script widens that pad to 0.4 um.
+
+Model
+-----
+
+One exponential per edge for the common mode
+   The first common-mode model put one spike of the single-edge step on each data edge,
+   decaying with tau_O, with the two-pole loop around it. At tt on the extracted blocks it gave
+   23.3 mV of ripple against 29.5 mV from the transistors, because the edge's excursion holds a
+   first bump and a dip while the switch gates cross, ahead of the main spike. The model now
+   takes the whole charge waveform of the single-edge run, 2 ns at 10 ps, with a tail of tau_O
+   after it, and gives 27.8 against 29.2 mV (``signoff sim signoff/lvds_tx.toml model --corner tt``).
+
+Sampled output pole
+   The first differential model filtered the ramped source with a sampled one-pole kernel,
+   which moves each edge by one time step. At tau_O = T/4 that changed the residual one bit
+   later by 6 % and the single-pole test's eye by about 5 mV. Each edge is now the closed-form
+   response of a ramp through the pole, sampled on the eye measurement's T/96 grid, and the test
+   matches the closed-form eye within 0.5 mV.
+
+Tail fault with an odd finger count
+   The first form of the circuit fault that halves the swing gave the tail 35 fingers. The
+   bridge's row procedure needs an even finger count when it adds dummies, so no GDS was
+   written. The fault gives the tail the cascode's 175 um in 70 fingers instead. On a patched
+   copy the bridge draws and passes LVS (``signoff run signoff/lvds_bridge.toml --only lvs``),
+   and at tt on the extracted blocks the dc bench reads 160 mV of vdiff while the model's PRBS15 eye falls from 677 to
+   310 mV (``signoff sim signoff/lvds_tx.toml dc model --corner tt``).

@@ -137,7 +137,8 @@ their layouts and only lvds_bias simulated from its SPICE netlist.
      - The output-current nets of the bridge are drawn for under 10 mV at 3.7 mA, fed from
        both ends, and ``make layout`` prints each drop from the drawn geometry. The ground
        of lvds_bias must come from the bridge's tail source bus (integration rules in the
-       README).
+       README and the datasheet). lvds_bias is drawn with its VSS bus along the edge that
+       faces that bus.
      - Printed drops: VDD 0.57, TOP 1.75, OUTP and OUTN 1.25, BOT 1.18, TAIL 0.65 and VSS 0.54 mV. ``mpt_saturation_drawn`` (margin less the VDD and TOP drops):
        70.8 mV at ss_hot and 69.0 mV at ff_hot_low.
    * - R16

@@ -21,9 +21,9 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low")
 BLOCKS = ("lvds_bias", "lvds_bridge", "lvds_divider", "lvds_ota", "lvds_predriver")
 FIGURE = {"figsize": (7.5, 3.0), "dpi": 100}
 
-# label, row or (bench, figure), unit, conditions, bench, source
+# label, row (or row|condition, or (bench, figure) of the model bench), unit, conditions, bench, source
 CHARACTERISTICS = [
-    ("Differential output |VOUTP − VOUTN|", "vdiff", "mV", "each static data state", "dc", "extracted"),
+    ("Differential output", "vdiff", "mV", "magnitude, each data state", "dc", "extracted"),
     ("Static common mode", "vcm_static", "V", "each static data state, no trim", "dc", "extracted"),
     ("Static common mode, mismatch", "vcm_static_mismatch", "V", "30 fixed-seed samples a corner", "dc", "extracted"),
     ("Common-mode ripple, peak-to-peak", "vcm_ripple", "mV", "PRBS7, 1 Gb/s, 2 pF trace", "prbs", "extracted"),
@@ -31,7 +31,8 @@ CHARACTERISTICS = [
     ("Eye height", "eye_height_1g5", "mV", "PRBS7, 1.5 Gb/s, 2 pF trace", "prbs", "extracted"),
     ("Bit errors", "prbs7_corners", "", "PRBS7, 1 Gb/s, eye centre", "prbs", "extracted"),
     ("Supply power", "supply_power", "mW", "PRBS7, 1 Gb/s", "prbs", "extracted"),
-    ("Loop phase margin", "loop_phase_margin", "deg", "0 and 5 pF trace, worse data state", "stab", "extracted"),
+    ("Loop phase margin", "loop_phase_margin|ctrace=0", "deg", "bare pad, worse data state", "stab", "extracted"),
+    ("Loop phase margin", "loop_phase_margin|ctrace=5e-12", "deg", "5 pF trace, worse data state", "stab", "extracted"),
     ("Common-mode settling after EN", "enable_settle", "ns", "to 25 mV, 2 pF trace", "enable", "extracted"),
     ("Supply current, disabled", "idle_current", "µA", "EN low, less IBIAS", "enable", "extracted"),
     ("VDD − VCTRL, disabled", "vctrl_disabled", "mV", "EN low", "enable", "extracted"),
@@ -44,9 +45,9 @@ CHARACTERISTICS = [
     ("Top-source saturation margin", "mpt_saturation", "mV", "worse data state", "dc", "extracted"),
     ("Tail saturation margin", "tail_saturation", "mV", "smaller of tail and cascode", "dc", "extracted"),
     ("Eye height, model", ("model", "model_eye_mv"), "mV", "PRBS7, 1 Gb/s, 2 pF trace", "model", "model"),
-    ("Model eye error", ("model", "eye_error_mv"), "mV", "|model − transistors|, PRBS7", "model", "model"),
+    ("Model eye error", ("model", "eye_error_mv"), "mV", "model less transistors, magnitude", "model", "model"),
     ("Common-mode ripple, model", ("model", "model_ripple_mv"), "mV", "PRBS7, 1 Gb/s, 2 pF trace", "model", "model"),
-    ("Model ripple error", ("model", "ripple_error_mv"), "mV", "|model − transistors|, PRBS7", "model", "model"),
+    ("Model ripple error", ("model", "ripple_error_mv"), "mV", "model less transistors, magnitude", "model", "model"),
     ("Eye height, PRBS15", ("model", "prbs15_eye_mv"), "mV", "1 Gb/s, 2 pF trace", "model", "model"),
     ("Common-mode ripple, PRBS15", ("model", "prbs15_ripple_mv"), "mV", "1 Gb/s, 2 pF trace", "model", "model"),
     ("Static common mode, model", ("model", "model_vcm_v"), "V", "data high and low mean", "model", "model"),
@@ -120,17 +121,23 @@ def model_figures(run):
     return figures
 
 
-def number(value):
+def number(value, unit=""):
     if value != value:
         return "–"
     magnitude = abs(value)
+    if unit == "V":
+        return f"{value:.4f}"
+    if unit == "VDD":
+        return f"{value:.3f}"
     if magnitude >= 1e4:
         return f"{value:.3g}"
-    if magnitude >= 100:
-        return f"{value:.1f}"
-    if magnitude >= 1 or magnitude == 0:
-        return f"{value:.2f}".rstrip("0").rstrip(".") if magnitude < 10 else f"{value:.1f}"
-    return f"{value:.4f}"
+    if magnitude >= 10 or magnitude == 0:
+        return f"{value:.1f}" if value != int(value) or magnitude >= 10 else f"{value:.0f}"
+    if magnitude >= 1:
+        return f"{value:.2f}"
+    if magnitude >= 0.01:
+        return f"{value:.3f}"
+    return f"{value:.1e}"
 
 
 def table(header, rows):
@@ -147,11 +154,18 @@ def characteristics(run, values, models):
         if isinstance(key, tuple):
             entries = [(corner, "", models[corner][key[1]]) for corner in CORNERS]
         else:
-            if key not in values:
-                raise DatasheetError(f"the run has no row {key}")
-            entries = values[key]
+            row, _, only = key.partition("|")
+            if row not in values:
+                raise DatasheetError(f"the run has no row {row}")
+            entries = [entry for entry in values[row] if not only or entry[1] == only]
+            if not entries:
+                raise DatasheetError(f"the run has no value of {row} at {only}")
         low, typical, high, low_place, high_place = spread(entries)
-        rows.append([label, condition, number(low), number(typical), number(high), unit,
+        shared = {entry[1] for entry in entries}
+        if len(shared) == 1 and shared != {""}:
+            common = f" {next(iter(shared))}"
+            low_place, high_place = low_place.replace(common, ""), high_place.replace(common, "")
+        rows.append([label, condition, number(low, unit), number(typical, unit), number(high, unit), unit,
                      f"{low_place} / {high_place}", f"{bench}, {source}"])
     return table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Min / max at", "Bench, source"], rows)
 
@@ -254,6 +268,7 @@ def enable_plot(run, values, target):
         vcm = (post.vector(waves, "v(outp)") + post.vector(waves, "v(outn)")) / 2
         axis.plot(time * 1e9, vcm, linewidth=0.8, label=corner)
     axis.axhspan(1.175, 1.225, color="grey", alpha=0.2, label="1.2 V ± 25 mV")
+    axis.set_xlim(0, 500)
     axis.set_xlabel("time (ns), EN rises at 50 ns")
     axis.set_ylabel("(VOUTP + VOUTN)/2 (V)")
     axis.legend(fontsize=8)
@@ -280,6 +295,8 @@ def supply_temperature_plot(sweeps, target):
         x = sorted(points["vdiff"])
         axis.plot(x, [np.mean(points["vdiff"][value]) for value in x], "o-", color="tab:blue")
         right.plot(x, [1e3 * np.mean(points["vcm_static"][value]) for value in x], "s--", color="tab:orange")
+        axis.ticklabel_format(useOffset=False)
+        right.ticklabel_format(useOffset=False)
         axis.set_xlabel(label)
         axis.set_ylabel("|VDIFF| (mV)", color="tab:blue")
         right.set_ylabel("VCM (mV)", color="tab:orange")

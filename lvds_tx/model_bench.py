@@ -117,7 +117,8 @@ def edge_waves(folder):
     vcm, vdiff = (outp + outn) / 2, outp - outn
     charges, slopes = {}, []
     for label, edge in (("fall", FALLING_EDGE), ("rise", RISING_EDGE)):
-        eye._window(times, edge - 1e-9, edge + CHARGE_WINDOW)
+        if times[0] > edge - 1e-9 or times[-1] < edge + CHARGE_WINDOW:
+            raise BenchError(f"the kick run ends before the {label}ing edge's window")
         before = np.interp(edge - 1e-9, times, vcm)
         offsets = np.arange(int(round(CHARGE_WINDOW / CHARGE_STEP)) + 1) * CHARGE_STEP
         charges[label] = np.interp(edge + offsets, times, vcm) - before
@@ -211,6 +212,7 @@ def main(argv=()):
         model_seconds = time.perf_counter() - start
         transistor = post.prbs_figures(folders["prbs"])
         transistor_vcm = pair(folders["dc"], "vcm_v")
+        transistor_bot = pair(folders["dc"], "bot_v")
     except (BenchError, model.ParameterError, eye.MeasureError, raw.RawError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -229,6 +231,9 @@ def main(argv=()):
         "model_vcm_v": model.static_common_mode(parameters),
         "transistor_vcm_v": sum(transistor_vcm) / 2,
         "vcm_error_mv": abs(model.static_common_mode(parameters) - sum(transistor_vcm) / 2) * 1e3,
+        "model_top_v": model.top_and_bottom(parameters, model.static_common_mode(parameters))[0],
+        "model_bot_v": model.top_and_bottom(parameters, model.static_common_mode(parameters))[1],
+        "transistor_bot_v": transistor_bot[0],
         "prbs15_eye_mv": long.eye_height * 1e3,
         "prbs15_ripple_mv": long.ripple * 1e3,
         "prbs15_bit_errors": long.errors,

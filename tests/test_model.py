@@ -208,3 +208,13 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(model_bench.BenchError):
         model_bench.environment()
+
+
+def test_time_ratio_of_one_run(tmp_path, capsys):
+    (tmp_path / "model_times.json").write_text(json.dumps({"transistor_prbs7_s": 80.0, "model_prbs15_s": 4.0}))
+    assert model_bench.times(tmp_path) == 0
+    assert "time ratio 20 for 223 times as many bits" in capsys.readouterr().out
+
+
+def test_time_ratio_without_its_file_fails(tmp_path):
+    assert model_bench.times(tmp_path) == 1

@@ -2,6 +2,8 @@
 
 lvds_tx is a 1 Gb/s LVDS transmitter for the pixel-data port of an image sensor, built from the SKY130 1.8 V devices. A current-steering H-bridge drives 3.5 mA through the 100 Ω load, so the differential swing is about 350 mV. The output common mode is held at the 1.200 V reference without trim over 1.71 to 1.98 V and −40 to 105 °C by a common-mode loop that stays stable from a bare pad to 5 pF of trace on each side. The loop amplifier drives the gate of the PMOS top source and is Miller-compensated by two equal capacitors to OUTP and OUTN, so that it sees only the output common mode. A predriver with a weak cross-coupled latch makes the two switch-gate signals cross at the middle of the window in which all four switches are off, which keeps the common-mode step at each data edge small.
 
+All five blocks are drawn, and the whole circuit is judged on their extracted layouts. The reference manual, with the electrical characteristics over the corners, the curves and the model of errors and noise, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ```
  DATA ──► lvds_predriver ──A,B──► lvds_bridge ──► OUTP, OUTN ──► 100 Ω ║ (1 pF + trace) per side
                                    ▲ VCTRL          │
@@ -12,36 +14,37 @@ lvds_tx is a 1 Gb/s LVDS transmitter for the pixel-data port of an image sensor,
 
 ## Results
 
-The figures below are from `signoff run signoff/lvds_tx.toml` on this revision (its `build/signoff/lvds_tx/spec/table.md`), at the five corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low. The bridge, predriver, divider and OTA are simulated from their extracted layouts (capacitance only). lvds_bias is not drawn and is the one block simulated from its SPICE netlist, which is why signoff prints each row as met "on the schematic" and does not sign the whole circuit off.
+The figures below are from `signoff run signoff/lvds_tx.toml` on this revision (its `build/signoff/lvds_tx/spec/table.md`), made by `.ci/run` on a clean clone, at the five corners tt, ss_cold, ss_hot, ff_hot and ff_hot_low. All five blocks are simulated from their extracted layouts (capacitance only). The model figures come from the model bench of the same run, whose parameters are taken from extracted block runs at each corner.
 
 | Row | Limit | Worst | Unit | Where | Source |
 |---|---|---|---|---|---|
 | \|VOUTP − VOUTN\| in each static data state | 250 to 400 | 348.3 to 350.0 | mV | ss_cold, ff_hot | extracted |
 | Static VCM, without trim | 1.125 to 1.275 | 1.1985 | V | ff_hot_low | extracted |
-| Static VCM, 30 mismatch samples at each corner | 1.125 to 1.275 | 1.1928 to 1.2078 | V | ss_cold, ff_hot sample 28 | extracted |
-| VCM ripple, PRBS7 at 1 Gb/s, 2 pF trace | at most 80 | 31.1 | mV | ss_cold | extracted |
-| Eye height, PRBS7 at 1 Gb/s, 2 pF trace | at least 400 | 677.6 | mV | ff_hot | extracted |
-| Eye height at 1.5 Gb/s (stretch) | at least 350 | 620.4 | mV | ss_cold | extracted |
+| Static VCM, 30 mismatch samples at each corner | 1.125 to 1.275 | 1.1882 to 1.2115 | V | ss_cold samples 19 and 16 | extracted |
+| VCM ripple, PRBS7 at 1 Gb/s, 2 pF trace | at most 80 | 30.7 | mV | ss_cold | extracted |
+| Eye height, PRBS7 at 1 Gb/s, 2 pF trace | at least 400 | 677.2 | mV | ff_hot | extracted |
+| Eye height at 1.5 Gb/s (stretch) | at least 350 | 620.6 | mV | ss_cold | extracted |
 | Loop phase margin, 0 and 5 pF trace | at least 55 | 72.0 | deg | ff_hot, 5 pF | extracted |
-| VCM settling after enable, within 25 mV | at most 1000 | 274.8 | ns | ss_cold | extracted |
+| VCM settling after enable, within 25 mV | at most 1000 | 274.1 | ns | ss_cold | extracted |
 | Supply power, PRBS7 at 1 Gb/s | at most 16 | 8.19 | mW | tt | extracted |
 | Bit errors, PRBS7 at 1 Gb/s | 0 | 0 | | every corner | extracted |
-| Model eye against transistors | at most 20 | not built | mV | | |
+| Model eye against transistors, PRBS7 at 1 Gb/s | at most 20 | 3.9 | mV | tt | model against extracted |
 
-The project's own rows are in `signoff/lvds_tx.toml`: headroom of the top source (also less the drawn VDD and TOP drops), tail and OTA output, the disabled state, the switch-gate crossing and skew, the control-voltage kick and the common-mode step at one data edge. All are met in the same run except the common-mode step at each data edge, 15.7 to 23.5 mV against 15 mV, which is listed with its three recorded attempts in `signoff/pending`. That list, which CI prints, holds every figure not yet met and every part of the specification not built yet. Each drawn block also has its own configuration (`signoff/lvds_bridge.toml` and the others), which runs Magic and KLayout DRC, netgen LVS and one row on the extracted block alone. The crossings that the signoff corners omit are run by `make crossings` outside CI and recorded in `doc/crossings.rst`. `make latch-effect` compares the predriver with and without its latch, recorded in `doc/latch.rst`.
+The project's own rows are in `signoff/lvds_tx.toml`: headroom of the top source (also less the drawn VDD and TOP drops), tail and OTA output, the disabled state, the switch-gate crossing and skew, the control-voltage kick and the common-mode step at one data edge. The model's own rows hold its eye within 20 mV of the transistors at the other four corners (worst 6.4 mV, ss_hot) and its PRBS7 ripple within 5 mV at all five (worst 3.0 mV, ss_cold), and judge its PRBS15 prediction against the specification's eye and ripple limits (eye 670.8 mV or more, ripple 32.7 mV or less). All are met in the same run except the common-mode step at each data edge, 16.2 to 23.7 mV against 15 mV, which is listed with its three recorded attempts in `signoff/pending`. That list, which CI prints, holds every figure not yet met. Each drawn block also has its own configuration (`signoff/lvds_bridge.toml` and the others), which runs Magic and KLayout DRC, netgen LVS and one row on the extracted block alone. The crossings that the signoff corners omit are run by `make crossings` outside CI and recorded in `doc/crossings.rst`. `make latch-effect` compares the predriver with and without its latch, recorded in `doc/latch.rst`.
 
-![PRBS7 eye and common mode at tt](doc/prbs_tt.png)
+![PRBS7 eye at tt and at the worst corner](doc/eye.png)
 
-The plot above is made by `make plots` from the prbs run at tt (extracted blocks, 2 pF of trace): the differential eye folded over two bits, and the common mode over the judged PRBS7 period.
+The plot above is made by `make datasheet` from the prbs runs of the signoff run (extracted blocks, 2 pF of trace): the differential eye folded over two bits at tt and at the corner of the smallest eye.
 
 ## Layout
 
-![The four drawn blocks](doc/layout.png)
+![The five drawn blocks](doc/layout.png)
 
-The bridge, predriver, divider and OTA are drawn by one Magic script each in `layout/`, with the kit's device generators, and `make layout` writes their GDS files to `build/layout/`. The picture above is made by `make layout-plot` from those files. Each block's configuration in `signoff/` runs Magic and KLayout DRC and netgen LVS on it, and all four end in `SIGNOFF PASS` on this revision.
+The bias, bridge, predriver, divider and OTA are drawn by one Magic script each in `layout/`, with the kit's device generators, and `make layout` writes their GDS files to `build/layout/`. The picture above is made by `make layout-plot` from those files. Each block's configuration in `signoff/` runs Magic and KLayout DRC and netgen LVS on it, and all five end in `SIGNOFF PASS` on this revision.
 
 | Block | Size (µm) | Area (µm²) | Extracted wiring (fF) | Own row over its corners (extracted) |
 |---|---|---|---|---|
+| lvds_bias | 34 × 30 | 1011 | 93 | one tail unit on VBN and VBNC 49.99 to 50.05 µA |
 | lvds_bridge | 62 × 83 | 5205 | 1845 | vdiff 349.1 to 350.9 mV |
 | lvds_predriver | 52 × 18 | 951 | 188 | A to B path skew −2.74 to 2.18 ps |
 | lvds_divider | 4 × 26 | 116 | 2.7 | load on the 100 Ω differential 0.22 to 0.26 % |
@@ -60,7 +63,7 @@ The output-current nets of the bridge (VDD, TOP, OUTP, OUTN, BOT, TAIL and VSS) 
 | DATA | CMOS data at up to 1 Gb/s, high puts OUTP above OUTN |
 | OUTP, OUTN | 100 Ω differential load, 1 pF of pad and up to 5 pF of trace on each side |
 
-The ground of lvds_bias must be taken from the tail source bus of lvds_bridge, not from a separate VSS strap. The tail copies the reference unit in lvds_bias, so a ground offset between the two moves the output current. A 1 mV offset in series with the ground of lvds_bias moved vdiff from 349.31 to 352.49 mV (+0.9 %) in the dc bench at tt on the schematic netlists.
+The ground of lvds_bias must be taken from the tail source bus of lvds_bridge, not from a separate VSS strap. The tail copies the reference unit in lvds_bias, so a ground offset between the two moves the output current. A 1 mV offset in series with the ground of lvds_bias moved vdiff from 349.31 to 352.49 mV (+0.9 %) in the dc bench at tt on the schematic netlists. The VSS bus of lvds_bias runs along the top edge of its cell, which is the edge to place against the bridge's tail source bus.
 
 ## Set-up and use
 
@@ -71,7 +74,16 @@ make sim     # the layouts, then PRBS7 at 1 Gb/s at tt on the extracted blocks: 
 make test    # the sizing tables, the layouts, the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Debian and Python packages first and then runs `make test`. On a clean clone of this revision with an empty HOME it took 422 s on 8 cores, of which the whole-circuit signoff run took 307 s.
+`.ci/run` installs the Debian and Python packages first and then runs `make test`. On a clean clone with an empty HOME it took 857 s on 8 cores, of which the whole-circuit configuration's rows took 711 s (the model bench is the longest run) and its two planted faults 26 s.
+
+Longer runs are make targets outside CI, whose results are recorded in the documents:
+
+| Target | Does | Recorded in |
+|---|---|---|
+| `make datasheet` | the characteristics tables and curves, from the signoff run that `make test` leaves in `build/signoff/`, and two dc sweeps at tt over supply and temperature | `doc/characteristics.rst`, `doc/*.png` |
+| `make model-time` | the model bench alone at tt, then the transistor PRBS7 time against the model's PRBS15 time from that run | `doc/datasheet.rst` |
+| `make crossings` | the shortest benches at the crossings that the signoff corners omit | `doc/crossings.rst` |
+| `make latch-effect` | the predriver with and without its latch, both extracted | `doc/latch.rst` |
 
 The project needs these tools on PATH:
 
@@ -83,6 +95,8 @@ The project needs these tools on PATH:
 | netgen and KLayout | LVS and the second DRC that signoff runs on each drawn block |
 | Python 3.11 with NumPy, pytest, Matplotlib and the klayout module | sizing tables, the measurement code, its tests, the plots and the layout picture |
 
+lvds_tx has no logic. Its one digital function, the enable buffer, is two transistor inverters in lvds_bias, so the project has no Verilog bench and no OpenROAD flow, and Yosys and OpenROAD are not used.
+
 Raw files are read by `lvds_tx/raw.py`, a small NumPy reader of ngspice's binary and ASCII raw formats. spicelib was not tried. The reader was kept small, so that a truncated or garbled file fails with a clear error, which its tests check.
 
 ## Layout of the project
@@ -93,10 +107,10 @@ Raw files are read by `lvds_tx/raw.py`, a small NumPy reader of ngspice's binary
 | `layout/` | one Magic script a drawn block, run by `make layout` into `build/layout/` |
 | `bench/` | ngspice decks, the shared fixture, and `prbs7.py`, which writes `prbs7_source.spice` |
 | `sizing/` | sweeps that build the gm/ID and inverter tables in `build/tables/` (`make tables`), and one sizing script a block |
-| `lvds_tx/` | eye, ripple, bit-error, power and settling measurement, used by signoff as post scripts |
+| `lvds_tx/` | eye, ripple, bit-error, power and settling measurement (signoff's post scripts), the model of errors and noise and its command bench, and the datasheet's tables and curves |
 | `signoff/` | the whole-circuit configuration, one configuration a drawn block, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, with the project's own inputs in `tests/cases/` |
-| `doc/` | the design review table, the design notes, the crossing results, the latch comparison, the plots and the layout picture |
+| `doc/` | the datasheet and its generated characteristics, the design review table, the design notes, the crossing results, the latch comparison, the curves and the layout picture |
 
 ## Benches
 
@@ -111,4 +125,6 @@ Every bench feeds DATA, EN and VREF through 50 Ω with 100 ps edges, IBIAS as 50
 | crossing | the A and B crossing against the equal dead-time point, and the skew at that level, for each edge direction |
 | kick | the VCTRL excursion and the common-mode step at one falling and one rising data edge |
 | vref_step | overshoot and 10 to 90 % rise of VCM after a 10 mV VREF step, a check of the loop's phase margin in the time domain |
-| bridge, ota, divider, predriver | block benches with bench stand-ins for the neighbouring blocks, each judged by its own configuration on the extracted block |
+| model | a command bench (`python3 -m lvds_tx.model_bench`): the block runs below, the transistor PRBS7, and the model's PRBS7 and PRBS15 eye and ripple, its static common mode and its random-jitter estimate |
+| output_cap, noise | the extracted capacitance at each output pin (ac) and the differential output noise (.noise), run by the model bench only |
+| bridge, ota, divider, predriver, bias | block benches with bench stand-ins for the neighbouring blocks, each judged by its own configuration on the extracted block; the model bench runs bridge, ota and divider as well |
