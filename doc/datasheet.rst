@@ -10,8 +10,8 @@ on each side. A predriver with a weak cross-coupled latch makes the two switch-g
 cross in the middle of the window in which all four switches are off, which keeps the
 common-mode step at each data edge small.
 
-Every block is drawn and extracted (capacitance only), and every transistor figure below is
-from the extracted layouts.
+Every block is drawn and extracted (capacitance only), and every transistor figure of the
+characteristics and curves is from the extracted layouts.
 
 Block diagram
 -------------
