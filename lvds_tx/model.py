@@ -213,6 +213,16 @@ def _convolve(signal, kernel):
 
 # waveforms
 
+def _grid(bits, step):
+    """Sample times of a stream, with four bits after it for the driver's latency."""
+    return np.arange((len(bits) + 4) * STEPS_PER_BIT) * step
+
+
+def _edges(bits):
+    """Indices of the bits that differ from the one before."""
+    return np.flatnonzero(bits[1:] != bits[:-1]) + 1
+
+
 def edge_response(time, width, tau):
     """r(t): a unit step ramped over width, centred at t = 0, through the pole tau."""
     time = np.asarray(time, dtype=float)
@@ -227,14 +237,14 @@ def differential(p, bits, period, step):
     """v_D(t) = V_D0 + sum of dV_k r(t - t_k), each edge a step from -V_S0 to V_S1 or back,
     at t_k = k T + t_D, ramped over t_S and shaped by tau_O."""
     bits = np.asarray(bits, dtype=bool)
-    time = np.arange((len(bits) + 4) * STEPS_PER_BIT) * step
+    time = _grid(bits, step)
     levels = np.where(bits, swing(p, 1), -swing(p, 0))
     tau = time_constant(p)
     window = int(25 * tau / step) + 2
     vdiff = np.full(len(time), levels[0])
     settled = np.zeros(len(time) + 1)
     last = -np.inf
-    for index in np.flatnonzero(bits[1:] != bits[:-1]) + 1:
+    for index in _edges(bits):
         rising = bool(bits[index])
         centre = index * period + (p.delay_rise if rising else p.delay_fall)
         width = steering_time(p, rising)
@@ -265,10 +275,10 @@ def common_mode(p, bits, period, step):
     """v_CM(t) - V_CM0: the charge q_E that each edge puts on 2 C_O, less the loop's
     answer h_T, so that the output sees d(t) / (1 + L)."""
     bits = np.asarray(bits, dtype=bool)
-    time = np.arange((len(bits) + 4) * STEPS_PER_BIT) * step
+    time = _grid(bits, step)
     disturbance = np.zeros_like(time)
     kernels = {rising: edge_charge(p, rising, step) / (2 * load_capacitance(p)) for rising in (True, False)}
-    for index in np.flatnonzero(bits[1:] != bits[:-1]) + 1:
+    for index in _edges(bits):
         kernel = kernels[bool(bits[index])]
         start = int(round(index * period / step))
         stop = min(len(time), start + len(kernel))

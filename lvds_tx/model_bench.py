@@ -142,7 +142,8 @@ def characterise(env):
     drops_n = pair(folders["bridge"], "mn_drop_mv")
     crossing = folders["crossing"]
     charges, slope = edge_waves(folders["kick"])
-    load = PAD_CAPACITANCE + TRACE_CAPACITANCE + post.logged(folders["output_cap"], "cside_pf") * 1e-12
+    pin_capacitance = post.logged(folders["output_cap"], "cside_pf") * 1e-12
+    load = PAD_CAPACITANCE + TRACE_CAPACITANCE + pin_capacitance
     values = {
         "bridge_current_high": currents[0] * 1e-3,
         "bridge_current_low": currents[1] * 1e-3,
@@ -152,7 +153,7 @@ def characterise(env):
         "load_resistance": LOAD_RESISTANCE,
         "pad_capacitance": PAD_CAPACITANCE,
         "trace_capacitance": TRACE_CAPACITANCE,
-        "output_capacitance": post.logged(folders["output_cap"], "cside_pf") * 1e-12,
+        "output_capacitance": pin_capacitance,
         "gate_edge": post.logged(crossing, "gate_edge_mean_ps") * 1e-12,
         "skew_rise": post.logged(crossing, "skew_rise_ps") * 1e-12,
         "skew_fall": post.logged(crossing, "skew_fall_ps") * 1e-12,
@@ -220,6 +221,9 @@ def main(argv=()):
     (folder / "model_times.json").write_text(json.dumps(
         {"transistor_prbs7_s": seconds["prbs"], "model_prbs15_s": model_seconds}, indent=1))
     omega_1, omega_2 = model.loop_poles(parameters)
+    vcm = model.static_common_mode(parameters)
+    top, bottom = model.top_and_bottom(parameters, vcm)
+    transistor_mean = sum(transistor_vcm) / 2
     figures = {
         "model_eye_mv": short.eye_height * 1e3,
         "transistor_eye_mv": transistor["eye_mv"],
@@ -228,11 +232,11 @@ def main(argv=()):
         "transistor_ripple_mv": transistor["vcm_ripple_mv"],
         "ripple_error_mv": abs(short.ripple * 1e3 - transistor["vcm_ripple_mv"]),
         "model_bit_errors": short.errors,
-        "model_vcm_v": model.static_common_mode(parameters),
-        "transistor_vcm_v": sum(transistor_vcm) / 2,
-        "vcm_error_mv": abs(model.static_common_mode(parameters) - sum(transistor_vcm) / 2) * 1e3,
-        "model_top_v": model.top_and_bottom(parameters, model.static_common_mode(parameters))[0],
-        "model_bot_v": model.top_and_bottom(parameters, model.static_common_mode(parameters))[1],
+        "model_vcm_v": vcm,
+        "transistor_vcm_v": transistor_mean,
+        "vcm_error_mv": abs(vcm - transistor_mean) * 1e3,
+        "model_top_v": top,
+        "model_bot_v": bottom,
         "transistor_bot_v": transistor_bot[0],
         "prbs15_eye_mv": long.eye_height * 1e3,
         "prbs15_ripple_mv": long.ripple * 1e3,
