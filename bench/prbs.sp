@@ -7,11 +7,11 @@ vensrc ensrc 0 {vdd}
 
 .meas tran bit_period param='1/rate'
 .tran 10p 150n 0 10p
-.save v(outp) v(outn) v(vdd) i(vsup)
+.save v(outp) v(outn) v(data) v(vdd) i(vsup)
 
 .control
 set filetype=binary
 run
-write prbs.raw v(outp) v(outn) v(vdd) i(vsup)
+write prbs.raw v(outp) v(outn) v(data) v(vdd) i(vsup)
 quit
 .endc

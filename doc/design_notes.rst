@@ -127,6 +127,15 @@ Common-mode step at each data edge
    switches run out of top-source headroom. A switch-gate low level near 0.4 V, which a
    reduced-swing final stage would give, is the remaining lever.
 
+Transition time at 1.5 Gb/s
+   The own stretch row of 200 ps on the 20 to 80 % transition time at 1.5 Gb/s is missed at
+   every corner: 249.6 to 276.3 ps, slowest at ff_hot (extracted blocks, ``signoff sim
+   signoff/lvds_tx.toml prbs dc --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low``). The load sets
+   most of it. The 100 ohm termination across two pins of 1 pF pad and 2 pF trace each is a
+   differential time constant of 150 ps, which alone gives 208 ps from 20 to 80 % for an ideal
+   current step. The same edges give 249.6 to 276.2 ps at 1 Gb/s against the 300 ps row. No
+   change was made, and the stretch row stays printed.
+
 Benches
 -------
 
@@ -175,6 +184,15 @@ Control measures in the kick bench
    The kick bench's .meas lines used par() expressions. Once the deck gained a control section
    that writes the waveform for the model, those measures looked for internal vectors that
    .save had dropped and failed. The measures now run in the control section on let vectors.
+
+Output edges paired by count alone
+   The first switching measurement counted output zero crossings from the DATA edge after the
+   longest run and checked only that each paired crossing went the same way as its DATA edge.
+   A synthetic PRBS7 waveform with one short glitch through zero inside a run passed that
+   check, because the glitch adds two crossings and the directions still alternate, and it
+   printed a delay and a jitter. The measurement now also refuses output crossings that spread
+   over a bit or more against the bit grid, and any crossing between the last judged edge and
+   the end of the judged bits, so an extra or missing edge fails the run.
 
 Layout
 ------

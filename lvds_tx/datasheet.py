@@ -7,6 +7,7 @@ import csv
 import json
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -54,6 +55,27 @@ CHARACTERISTICS = [
     ("Random jitter, estimate from .noise", ("model", "random_jitter_fs"), "fs rms", "600 kHz to 1 GHz", "model", "model"),
 ]
 
+# label, row, conditions; unit and bench come from the row in the configuration
+SWITCHING = [
+    ("Transition time, 20 to 80 %", "transition_time", "1 Gb/s, slower edge of each direction"),
+    ("Transition time, 20 to 80 %", "transition_time_1g5", "1.5 Gb/s, slower edge of each direction"),
+    ("Propagation delay", "propagation_delay", "DATA at VDD/2 to output crossing, t_PLH and t_PHL"),
+    ("Pulse skew", "pulse_skew", "|t_PHL − t_PLH|"),
+    ("Deterministic jitter, peak-to-peak", "deterministic_jitter", "PRBS7, 1 Gb/s, against the bit grid"),
+    ("Change of VOD between data states", "vod_change", "magnitude"),
+    ("Change of VOS between data states", "vos_change", "magnitude"),
+]
+
+FAULTS = [
+    ("Short-circuit supply current", "short_circuit_current", "one output held at 0 V"),
+    ("Short-circuit current, outputs shorted", "short_circuit_differential", "OUTP shorted to OUTN"),
+    ("Recovery after a short", "short_recovery", "VCM within 25 mV after the short is removed"),
+    ("Current limit replica ratio", "limit_replica_ratio", "replica over reference, normal operation"),
+    ("Output current, disabled", "disabled_output_current", "EN low, output held at 0 V or VDD"),
+]
+
+CONFIGURATION = Path("signoff/lvds_tx.toml")
+
 # model parameters printed by the model bench, for the parameter table
 PARAMETERS = [
     ("R_P", "load in parallel with the divider", "parallel_resistance_ohm", "Ω"),
@@ -85,6 +107,27 @@ def read_values(path):
                 raise DatasheetError(f"{path}: unreadable record {record}") from None
             corner, _, condition = record["where"].partition(" ")
             rows.setdefault(record["row"], []).append((corner, condition, value))
+    return rows
+
+
+def configured_rows(path):
+    """{row: its [[spec]] table} from a configuration and the files it includes."""
+    rows, pending, seen = {}, [Path(path)], set()
+    while pending:
+        current = pending.pop()
+        if current in seen:
+            continue
+        seen.add(current)
+        if not current.is_file():
+            raise DatasheetError(f"{current}: no configuration")
+        try:
+            data = tomllib.loads(current.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{current}: {error}") from None
+        included = data.get("include", [])
+        pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = spec
     return rows
 
 
@@ -148,26 +191,53 @@ def table(header, rows):
     return "\n".join(lines + [rule])
 
 
+HEADER = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Min / max at", "Bench, source"]
+
+
+def row_values(values, key):
+    row, _, only = key.partition("|")
+    if row not in values:
+        raise DatasheetError(f"the run has no row {row}")
+    entries = [entry for entry in values[row] if not only or entry[1] == only]
+    if not entries:
+        raise DatasheetError(f"the run has no value of {row} at {only}")
+    return entries
+
+
+def line(label, condition, entries, unit, bench, source):
+    low, typical, high, low_place, high_place = spread(entries)
+    shared = {entry[1] for entry in entries}
+    if len(shared) == 1 and shared != {""}:
+        common = f" {next(iter(shared))}"
+        low_place, high_place = low_place.replace(common, ""), high_place.replace(common, "")
+    return [label, condition, number(low, unit), number(typical, unit), number(high, unit), unit,
+            f"{low_place} / {high_place}", f"{bench}, {source}"]
+
+
 def characteristics(values, models):
     rows = []
     for label, key, unit, condition, bench, source in CHARACTERISTICS:
         if isinstance(key, tuple):
             entries = [(corner, "", models[corner][key[1]]) for corner in CORNERS]
         else:
-            row, _, only = key.partition("|")
-            if row not in values:
-                raise DatasheetError(f"the run has no row {row}")
-            entries = [entry for entry in values[row] if not only or entry[1] == only]
-            if not entries:
-                raise DatasheetError(f"the run has no value of {row} at {only}")
-        low, typical, high, low_place, high_place = spread(entries)
-        shared = {entry[1] for entry in entries}
-        if len(shared) == 1 and shared != {""}:
-            common = f" {next(iter(shared))}"
-            low_place, high_place = low_place.replace(common, ""), high_place.replace(common, "")
-        rows.append([label, condition, number(low, unit), number(typical, unit), number(high, unit), unit,
-                     f"{low_place} / {high_place}", f"{bench}, {source}"])
-    return table(["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Min / max at", "Bench, source"], rows)
+            entries = row_values(values, key)
+        rows.append(line(label, condition, entries, unit, bench, source))
+    return table(HEADER, rows)
+
+
+def configured_table(values, configuration, listed):
+    """A characteristics table of own rows, with the unit and bench of each taken from the configuration."""
+    rows = []
+    for label, row, condition in listed:
+        if row not in configuration:
+            raise DatasheetError(f"the configuration has no row {row}")
+        spec = configuration[row]
+        bench, dot, _ = spec.get("figure", "").partition(".")
+        if not dot:
+            raise DatasheetError(f"row {row} has no figure of the form bench.name")
+        unit = spec.get("unit", "").replace("uA", "µA")
+        rows.append(line(label, condition, row_values(values, row), unit, bench, "extracted"))
+    return table(HEADER, rows)
 
 
 def parameter_table(models):
@@ -317,11 +387,16 @@ def main(argv):
     run, sweeps, doc = (Path(argument) for argument in argv)
     try:
         values = read_values(run / "spec" / "values.csv")
+        configuration = configured_rows(CONFIGURATION)
         models = model_figures(run)
         text = "\n\n".join([
             ".. generated by python3 -m lvds_tx.datasheet from the signoff run of signoff/lvds_tx.toml; do not edit",
             "Electrical characteristics\n--------------------------",
             characteristics(values, models),
+            "Switching characteristics\n-------------------------",
+            configured_table(values, configuration, SWITCHING),
+            "Driver faults and disabled state\n--------------------------------",
+            configured_table(values, configuration, FAULTS),
             "Model parameters\n----------------",
             parameter_table(models),
             "Block areas\n-----------",

@@ -1,4 +1,4 @@
-"""Figures that the prbs and enable benches print after ngspice, from the run's raw file.
+"""Figures that the prbs, enable and dc benches print after ngspice, from the run's raw file and log.
 
 Run by signoff as a post script in the project root: python3 -m lvds_tx.post BENCH
 """
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import eye, prbs, raw
+from . import eye, prbs, raw, switching
 
 SETTLE_BAND = 25e-3
 BRIDGE_LOG = Path("build/layout/lvds_bridge.log")
@@ -90,6 +90,23 @@ def prbs_figures(folder):
     }
 
 
+def switching_figures(folder):
+    waves = raw.read(folder / "prbs.raw")
+    time = vector(waves, "time")
+    vdiff = vector(waves, "v(outp)") - vector(waves, "v(outn)")
+    threshold = float(np.mean(vector(waves, "v(vdd)"))) / 2
+    first, bits = prbs.measured()
+    edges = switching.switching(time, vdiff, vector(waves, "v(data)"), threshold, prbs.stream(), first, len(bits),
+                                logged(folder, "bit_period"))
+    return {
+        # rising first, then falling
+        "transition_ps": (max(edges.rise) * 1e12, max(edges.fall) * 1e12),
+        "delay_ps": (edges.plh * 1e12, edges.phl * 1e12),
+        "pulse_skew_ps": edges.skew * 1e12,
+        "jitter_ps": edges.jitter * 1e12,
+    }
+
+
 def enable_figures(folder):
     waves = raw.read(folder / "enable.raw")
     time = vector(waves, "time")
@@ -106,12 +123,27 @@ def enable_figures(folder):
     return {"settle_ns": settle * 1e9, "vcm_final_v": final}
 
 
+def state_change(values, name):
+    """Magnitude of the change of a figure between the two static data states."""
+    if len(values) != 2:
+        raise eye.MeasureError(f"run.log holds {len(values)} values of {name}, and one for each data state is needed")
+    return abs(values[0] - values[1])
+
+
 def dc_figures(folder):
     margins = logged_all(folder, "mpt_sat_margin_mv")
     return {"mpt_sat_net_margin_mv": top_source_margin(margins, layout_drops(BRIDGE_LOG))}
 
 
-BENCHES = {"prbs": prbs_figures, "enable": enable_figures, "dc": dc_figures}
+def change_figures(folder):
+    return {
+        "vod_change_mv": state_change(logged_all(folder, "vdiff_mv"), "vdiff_mv"),
+        "vos_change_mv": state_change(logged_all(folder, "vcm_v"), "vcm_v") * 1e3,
+    }
+
+
+# each group is decided on its own, so a failed group still lets the others print
+BENCHES = {"prbs": (prbs_figures, switching_figures), "enable": (enable_figures,), "dc": (dc_figures, change_figures)}
 
 
 def main(argv):
@@ -119,14 +151,18 @@ def main(argv):
         print(f"usage: python3 -m lvds_tx.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = BENCHES[argv[0]](folder)
-    except (eye.MeasureError, raw.RawError, OSError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    status = 0
+    for group in BENCHES[argv[0]]:
+        try:
+            figures = group(folder)
+        except (eye.MeasureError, raw.RawError, OSError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            status = 1
+            continue
+        for name, value in figures.items():
+            for each in value if isinstance(value, tuple) else (value,):
+                print(f"{name} = {each:.6g}")
+    return status
 
 
 if __name__ == "__main__":
