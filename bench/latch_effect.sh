@@ -28,9 +28,11 @@ for variant in product no_latch; do
     (cd "$tree" && signoff sim signoff/lvds_tx.toml crossing kick prbs --corner "${corners// /,}" \
         --samples 0 -j "$jobs" --out "$out/$variant/run") >"$out/$variant/run.log" 2>&1 || true
 
-    # only lvds_bias may come from its schematic
-    grep -q "Schematic of lvds_bias;" "$out/$variant/run.log" \
-        || { echo "latch effect: $variant did not run on the extracted blocks, see $out/$variant/run.log"; exit 1; }
+    # every block is drawn, so no figure may come from a schematic
+    if grep -qi "schematic" "$out/$variant/run.log"; then
+        echo "latch effect: $variant did not run on the extracted blocks, see $out/$variant/run.log"
+        exit 1
+    fi
 done
 
 python3 - "$out" $corners <<'PY'

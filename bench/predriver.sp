@@ -8,7 +8,10 @@ vsup vdd 0 {vdd}
 vdata src 0 pulse(0 {vdd} 1n 100p 100p 900p 2n)
 rdata src data 50
 
-xdut vdd 0 data a b lvds_predriver
+* enabled, ENBUF held high
+venbuf enbuf 0 {vdd}
+
+xdut vdd 0 data enbuf a b lvds_predriver
 
 * switch gates of each bridge leg. Sources stand in for TOP (vdd - 0.25 V), BOT (0.8 V) and the outputs (1.2 V).
 vtop top 0 {vdd-0.25}

@@ -13,7 +13,7 @@ rdata datasrc data 50
 
 * lvds_tx wiring, with the injection sources between the divider and the ota
 xbias vdd 0 ibias en enbuf vbn vbnc vbo lvds_bias
-xpredriver vdd 0 data a b lvds_predriver
+xpredriver vdd 0 data enbuf a b lvds_predriver
 xbridge vdd 0 vctrl a b outp outn vbn vbnc lvds_bridge
 xdivider outp outn vcms 0 lvds_divider
 vinject vcmsota vcms dc 0 ac 1

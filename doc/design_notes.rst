@@ -95,8 +95,42 @@ Model bins and finger width
 Crossing at fast, cold, high supply
    At ff, 1.98 V, -40 C the equal dead-time point falls to 0.59 VDD while the predriver's
    crossing stays near 0.67 VDD, so the rising-data crossing error is 0.077 VDD. At fs it is
-   0.051 VDD (extracted, ``make crossings``). Neither point is a signoff corner. No fix has been
-   made, and the figures are kept in Crossings outside the signoff corners.
+   0.051 VDD (extracted, ``make crossings``). Neither point is a signoff corner, and the figures
+   are kept in Crossings outside the signoff corners.
+
+   The predriver with the enable headers (see Stage -1 headers and the crossing) first read
+   0.085 VDD at ff, 1.98 V, -40 C and 0.057 VDD at fs with a 52 um stage -1 pfet, and 0.060 and
+   0.035 VDD at 54 um. At 55 um both points are met: 0.048 and 0.024 VDD with 6.3 and -3.1 ps
+   of skew at ff, 1.98 V, -40 C, and 0.025 and 0.027 VDD with 4.6 and -5.1 ps at fs, rising and
+   falling DATA. These come from the crossing bench of ``bench/crossings.toml`` alone, on the
+   extracted predriver, bridge, divider and OTA with lvds_bias from its schematic. The other
+   benches of ``make crossings`` were not rerun. The width leaves little margin at either point
+   or at the signoff corners, where the crossing error reaches -0.043 VDD at ss_cold and
+   -0.044 VDD at ff_hot.
+
+Stage -1 headers and the crossing
+   Forcing A and B high while EN is low needs stage -1 to pull its output low and to cut its
+   pull-up. The pull-up is cut by a pfet header in series with the stage -1 pfet, and the
+   header's drop takes drive from the weak pfet that sets the crossing. With the 44.5 um pfet
+   the crossing error at tt rose from -0.009 VDD without a header to 0.069, 0.104, 0.188 and
+   0.284 VDD with 96, 64, 32 and 16 um headers (schematic). The headers are 72 um, which fits
+   in the row above the stage -1 pfet, and the stage -1 pfet was widened in crossing runs on the
+   extracted blocks. At 52 um the crossing error spanned -0.011 to 0.036 VDD and the skew -7.9
+   to 4.0 ps over the five corners, at 54 um -0.033 to 0.010 VDD and -5.4 to 5.9 ps, and at
+   55 um -0.044 to -0.001 VDD and -8.7 to 7.8 ps. The 55 um pfet was kept because it also meets
+   the crossing outside the signoff corners.
+
+Output current while disabled
+   With EN low and an output held at 0 V, the lvt top source leaks through the conducting PMOS
+   switch: 72.3 uA at ff_hot and 63.3 uA at ff_hot_low (disabled bench, extracted, predriver
+   before the enable headers). With A and B forced high both switches are off, and the current
+   fell to 16.3 uA at ff_hot and 12.8 uA at ff_hot_low, against the 10 uA of the
+   disabled_output_current row. The top source's leakage then lifts TOP to 1.92 V at ff_hot,
+   so each 250 um switch sees -0.06 V of gate drive with 1.92 V across it and leaks 8.2 uA (one
+   switch alone in ngspice at ff, 105 C). The 100 ohm load joins both outputs, so both switches
+   feed the held output. The predriver cannot take the switch gates above VDD, and the row
+   still misses at ff_hot and ff_hot_low. The other corners read 0.18 uA or less, and an
+   output held at VDD draws 0.006 uA or less at every corner.
 
 Common-mode step at each data edge
    Every data edge lifted the common mode for about 0.5 ns, always upward: 34 mV at tt and
@@ -171,6 +205,11 @@ Noise analysis without an AC input
    value. The noise bench gives DATA's source ``ac 1``, and the run then converges at every
    corner.
 
+String test in the disabled bench
+   The first disabled bench chose the held output with ``if $output = outp`` in its control
+   section. ngspice evaluated outp as a vector and the run failed with "vector outp is not
+   available". The bench now loops over numbered cases.
+
 Control measures in the kick bench
    The kick bench's .meas lines used par() expressions. Once the deck gained a control section
    that writes the waveform for the model, those measures looked for internal vectors that
@@ -204,6 +243,13 @@ Integer division in the bias layout
 Gate pads below the metal1 area rule
    The unused gate contact pad of each l = 0.15 um device in lvds_bias was 0.29 by 0.23 um,
    below the 0.083 um2 minimum metal1 area (met1.6). The script widens that pad to 0.4 um.
+
+Generated cells with the same name
+   The predriver with its latch footer had over 200 DRC errors in the final nfets and the footer. Magic
+   names a generated device cell by a short hash of its parameters, and the 6/2 um footer and
+   the 24/6 um final nfet hashed to the same name, so the footer was drawn into the final
+   nfet's cell. The layout script now computes the name before it generates a device and, where
+   the name is taken, spells the width with more digits.
 
 Model
 -----

@@ -10,11 +10,16 @@ array set size {
     2_n {w 2.1 l 0.15 nf 1}
     2_p {w 5.2 l 0.15 nf 1}
     3_n {w 9 l 0.15 nf 2}
-    3_p {w 44.5 l 0.35 nf 10}
+    3_p {w 55 l 0.35 nf 10}
+    header_p {w 72 l 0.15 nf 12}
+    clamp_n {w 0.5 l 0.15 nf 1}
     4_n {w 24 l 0.15 nf 6}
     4_p {w 90 l 0.15 nf 20}
     latch_n {w 3 l 0.15 nf 1}
     latch_p {w 6 l 0.15 nf 1}
+    foot_n {w 6 l 0.15 nf 2}
+    en_n {w 1 l 0.15 nf 1}
+    en_p {w 2 l 0.15 nf 1}
 }
 
 # floorplan, um
@@ -96,7 +101,7 @@ proc outer {size} {
 }
 
 proc device_cell {type size kind} {
-    global cells
+    global cells taken
     set params [sky130::${type}_defaults]
     dict set params w [finger $size]
     dict set params l [dict get $size l]
@@ -104,15 +109,34 @@ proc device_cell {type size kind} {
     dict set params guard 0
     dict set params topc [expr {[both_ends $size] || $kind eq "n"}]
     dict set params botc [expr {[both_ends $size] || $kind eq "p"}]
-    if {![info exists cells($type,$params)]} {
-        set cells($type,$params) [magic::gencell_makecell sky130::$type {*}$params]
+    set key $type,$params
+
+    # Magic names a generated cell by a short hash of its parameters and draws a new device
+    # into an existing cell of the same name (6/2 um and 24/6 um nfets collide), so a colliding
+    # device gets w spelled with more digits.
+    if {![info exists cells($key)]} {
+        set digits 1
+        while {1} {
+            set name ${type}_[magic::get_gencell_hash [magic::gencell_defaults $type sky130 $params]]
+            if {![info exists taken($name)]} {
+                break
+            }
+            incr digits
+            dict set params w [format %.${digits}f [finger $size]]
+        }
+        set taken($name) 1
+        set cells($key) [magic::gencell_makecell sky130::$type {*}$params]
     }
-    return $cells($type,$params)
+    return $cells($key)
 }
 
-# diffusion edges of a device: nfets hang from the channel, pfets stand on it
+# diffusion edges of a device: nfets hang from the channel, pfets stand on it, and the
+# stage -1 headers (kind h) stand in their own row above the pfets
 proc span {size kind} {
-    global n_top p_bottom
+    global n_top p_bottom header_bottom
+    if {$kind eq "h"} {
+        return [list $header_bottom [expr {$header_bottom + [finger $size]}]]
+    }
     if {$kind eq "n"} {
         return [list [expr {$n_top - [finger $size]}] $n_top]
     }
@@ -182,15 +206,21 @@ proc gate_bar {column} {
 
 # An inverter with sources on the rails and drains into the channel. Both devices
 # start at the column's inner side, so the straps from its gate bar stay short.
-proc inverter {name column sign} {
+proc inverter {name column sign {n_source ""} {p_source ""}} {
     global size nfet pfet vss_y vdd_y middle
+    if {$n_source eq ""} {
+        set n_source $vss_y
+    }
+    if {$p_source eq ""} {
+        set p_source $vdd_y
+    }
     set n $size(${name}_n)
     set p $size(${name}_p)
     set bar [expr {$sign * [gate_bar $column]}]
     set nx [expr {$sign * [centre $n $column]}]
     set px [expr {$sign * [centre $p $column]}]
-    device $nfet $n $nx $sign n $vss_y $middle
-    device $pfet $p $px $sign p $vdd_y $middle
+    device $nfet $n $nx $sign n $n_source $middle
+    device $pfet $p $px $sign p $p_source $middle
     straps $n n $nx $sign $bar
     straps $p p $px $sign $bar
     set ys [concat [pad_rows $n n] [pad_rows $p p]]
@@ -228,15 +258,18 @@ load lvds_predriver
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 
-# columns from the centre line outwards; each path's pair is as wide as its wider side
-set columns {in latch 1 2 3 4}
-set pairs {in {in in} latch {latch latch} 1 {a1 tg} 2 {2 2} 3 {3 3} 4 {4 4}}
+# columns from the centre line outwards; each column is as wide as its widest device on
+# either side. The enable column holds the enable inverter on the A side and the latch footer
+# on the B side.
+set columns {in enable latch 1 2 3 4}
+set members {
+    in {in_n in_p} enable {en_n en_p foot_n} latch {latch_n latch_p}
+    1 {a1_n a1_p tg_n tg_p} 2 {2_n 2_p} 3 {3_n 3_p} 4 {4_n 4_p}
+}
 foreach column $columns {
     set widest 0
-    foreach name [dict get $pairs $column] {
-        foreach kind {n p} {
-            set widest [expr {max($widest, [outer $size(${name}_$kind)])}]
-        }
+    foreach name [dict get $members $column] {
+        set widest [expr {max($widest, [outer $size($name)])}]
     }
     set reach($column) $widest
     set half($column) [expr {$widest + 0.6}]
@@ -253,6 +286,9 @@ set edge [expr {$x(4) + $half(4) + $clearance}]
 set n_tallest 0
 set p_tallest 0
 foreach name [array names size] {
+    if {$name eq "header_p"} {
+        continue
+    }
     if {[string match *_n $name]} {
         set n_tallest [expr {max($n_tallest, [finger $size($name)])}]
     } else {
@@ -261,13 +297,21 @@ foreach name [array names size] {
 }
 set n_top [expr {$rail + $clearance + 0.39 + $n_tallest}]
 set p_bottom [expr {$n_top + $channel}]
-set vdd_bottom [expr {$p_bottom + $p_tallest + 0.435 + $clearance}]
+set bus_y [expr {$p_bottom + $p_tallest + 0.45}]
+set header_bottom [expr {$p_bottom + $p_tallest + 1.0}]
+set header_top [expr {$header_bottom + [finger $size(header_p)]}]
+set enb_y [expr {$header_top + 0.32}]
+set vdd_bottom [expr {$header_top + 0.435 + $clearance + 0.1}]
 set height [expr {$vdd_bottom + $rail}]
 set vss_y [expr {$rail / 2}]
 set vdd_y [expr {$vdd_bottom + $rail / 2}]
 set middle [expr {($n_top + $p_bottom) / 2}]
 set track_a [expr {$middle - $track}]
 set track_b [expr {$middle + $track}]
+
+# ENBUF and the latch footer run below the nfets, clear of the VSS rail
+set foot_y [expr {$rail + 0.5}]
+set enbuf_y [expr {$foot_y + 0.8}]
 
 # input inverter on the centre line, datab on a short metal2 bar under its metal3
 inverter in in 1
@@ -278,7 +322,9 @@ rect m2 [expr {$in_low - 0.13}] [expr {$middle - 0.15}] [expr {$in_high + 0.13}]
 
 # both paths, the A path to the left
 foreach sign {-1 1} own [list $track_a $track_b] other [list $track_b $track_a] {
-    inverter latch latch $sign
+    inverter latch latch $sign $foot_y
+    set foot_x($sign) [expr {$sign * ([centre $size(latch_n) latch] + [lindex [stripes $size(latch_n)] 0])}]
+    via via2 $foot_x($sign) $foot_y
     foreach kind {n p} {
         set at [expr {$sign * [drain $size(latch_$kind) latch]}]
         rect m2 [expr {$at - 0.13}] $middle [expr {$at + 0.13}] $own
@@ -286,10 +332,56 @@ foreach sign {-1 1} own [list $track_a $track_b] other [list $track_b $track_a] 
     }
     stack [expr {$sign * [gate_bar latch]}] $other m3
 
-    foreach column {2 3} {
-        inverter $column $column $sign
-        output [first_drain $column $column] [gate_bar [expr {$column + 1}]] $sign
+    inverter 2 2 $sign
+    output [first_drain 2 2] [gate_bar 3] $sign
+    inverter 3 3 $sign "" $bus_y
+    output [first_drain 3 3] [gate_bar 4] $sign
+
+    # Stage -1 header above the stage -1 pfet, sources up to VDD, drains down to a metal3
+    # bus that takes the stage -1 pfet's sources. Gates are contacted at both ends.
+    set header $size(header_p)
+    set hx [expr {$sign * $x(3)}]
+    set hbar [expr {$sign * ($x(3) - [outer $header] - 0.45)}]
+    device $pfet $header $hx $sign h $vdd_y $bus_y
+    straps $header h $hx $sign $hbar
+    lassign [pad_rows $header h] low_pad high_pad
+    rect m1 [expr {$hbar - 0.15}] [expr {$low_pad - 0.115}] [expr {$hbar + 0.15}] [expr {$high_pad + 0.115}]
+    stack $hbar $enb_y m3
+    set bus_ends {}
+    set i 0
+    foreach offset [stripes $size(3_p)] {
+        if {$i % 2 == 0} {
+            lappend bus_ends [expr {[centre $size(3_p) 3] + $offset}]
+        }
+        incr i
     }
+    set i 0
+    foreach offset [stripes $header] {
+        if {$i % 2} {
+            lappend bus_ends [expr {$x(3) + $offset}]
+        }
+        incr i
+    }
+    foreach end $bus_ends {
+        via via2 [expr {$sign * $end}] $bus_y
+    }
+    set bus_low [expr {$sign * ([tcl::mathfunc::min {*}$bus_ends] - 0.2)}]
+    set bus_high [expr {$sign * ([tcl::mathfunc::max {*}$bus_ends] + 0.2)}]
+    rect m3 $bus_low [expr {$bus_y - 0.17}] $bus_high [expr {$bus_y + 0.17}]
+
+    # clamp of stage -1 at the outer end of its nfet row, drain on the stage output, gate
+    # from the enb line on metal4 through a bar on its outer side
+    set clamp $size(clamp_n)
+    set cx [expr {$sign * ($x(3) + $reach(3) - [outer $clamp])}]
+    set cbar [expr {$sign * ($x(3) + $reach(3) + 0.45)}]
+    device $nfet $clamp $cx $sign n $middle $vss_y
+    set clamp_pad [lindex [pad_rows $clamp n] 0]
+    rect m1 $cbar [expr {$clamp_pad - 0.115}] [expr {$cx - $sign * 0.145}] [expr {$clamp_pad + 0.115}]
+    rect m1 [expr {$cbar - 0.15}] [expr {$enbuf_y - 0.18}] [expr {$cbar + 0.15}] [expr {$clamp_pad + 0.115}]
+    stack $cbar $enbuf_y m4
+    rect m4 [expr {$cbar - 0.2}] [expr {$enbuf_y - 0.2}] [expr {$cbar + 0.2}] [expr {$enb_y + 0.2}]
+    via via3 $cbar $enb_y
+    set enb_end($sign) $cbar
 
     # final stage out to the port, and back along the own track to both latch halves
     inverter 4 4 $sign
@@ -299,6 +391,40 @@ foreach sign {-1 1} own [list $track_a $track_b] other [list $track_b $track_a] 
     via via2 [expr {$sign * $inner}] $own
     rect m3 [expr {$sign * ($inner + 0.19)}] [expr {$own - 0.17}] [expr {-$sign * ([gate_bar latch] + 0.37)}] [expr {$own + 0.17}]
 }
+
+# enable inverter on the A side, its output up to the enb line on metal3 along the top
+inverter en enable -1
+set en_bar [expr {-[gate_bar enable]}]
+set en_pad [lindex [pad_rows $size(en_n) n] 0]
+rect m1 [expr {$en_bar - 0.15}] [expr {$enbuf_y - 0.18}] [expr {$en_bar + 0.15}] $en_pad
+stack $en_bar $enbuf_y m4
+set en_out [expr {-[drain $size(en_n) enable]}]
+rect m2 [expr {$en_out - 0.13}] $middle [expr {$en_out + 0.13}] $enb_y
+via via2 $en_out $enb_y
+rect m3 [expr {$enb_end(-1) - 0.2}] [expr {$enb_y - 0.17}] [expr {$enb_end(1) + 0.2}] [expr {$enb_y + 0.17}]
+
+# latch footer on the B side, drain on the footer line under both latch nfets
+set foot $size(foot_n)
+set foot_centre [centre $foot enable]
+set foot_bar [gate_bar enable]
+device $nfet $foot $foot_centre 1 n $vss_y $foot_y
+straps $foot n $foot_centre 1 $foot_bar
+rect m1 [expr {$foot_bar - 0.15}] [expr {$enbuf_y - 0.18}] [expr {$foot_bar + 0.15}] \
+    [expr {[tcl::mathfunc::max {*}[pad_rows $foot n]] + 0.115}]
+stack $foot_bar $enbuf_y m4
+set i 0
+foreach offset [stripes $foot] {
+    if {$i % 2} {
+        via via2 [expr {$foot_centre + $offset}] $foot_y
+    }
+    incr i
+}
+rect m3 [expr {$foot_x(-1) - 0.2}] [expr {$foot_y - 0.17}] [expr {$foot_x(1) + 0.2}] [expr {$foot_y + 0.17}]
+
+# ENBUF on metal4 between the two gate bars, and down to the port at the bottom edge
+rect m4 [expr {$en_bar - 0.2}] [expr {$enbuf_y - 0.2}] [expr {$foot_bar + 0.2}] [expr {$enbuf_y + 0.2}]
+rect m4 -0.2 0 0.2 [expr {$enbuf_y + 0.2}]
+tag ENBUF m4 -0.2 0 0.2 0.4
 
 # first A stage, fed by datab from the centre
 inverter a1 1 -1

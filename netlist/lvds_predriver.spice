@@ -1,4 +1,8 @@
-.subckt lvds_predriver VDD VSS DATA A B
+.subckt lvds_predriver VDD VSS DATA ENBUF A B
+
+* enable complement, 1/2 um as in the enable buffer of lvds_bias, switches only with EN
+xen_n enb ENBUF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xen_p enb ENBUF VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input inverter, 2/5 um, 11.5 fF on the 50 ohm source at tt on the drawn block
 xin_n datab DATA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -26,11 +30,23 @@ xb2_p b2 b1 VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10
 * nfet, which lifts the A and B crossing. At l = 0.35 it has the drive of a 17 um pfet at l = 0.15
 * and loses more of it at 1.71 V than a short one, so the crossing rises with the target from
 * ff_hot to ff_hot_low. The width was trimmed in crossing runs on the extracted blocks at the
-* five corners (1 um moves the crossing by about 0.015 vdd).
+* five corners (1 um moves the crossing by about 0.012 vdd with the header in). The header in
+* series takes part of its drive, so it is 55 um where 44.5 um served without one.
 xa3_n a3 a2 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16
-xa3_p a3 a2 VDD VDD sky130_fd_pr__pfet_01v8 w=44.5 l=0.35 nf=10 ad=12.9 as=12.9 pd=94.8 ps=94.8
+xa3_p a3 a2 va3 VDD sky130_fd_pr__pfet_01v8 w=55 l=0.35 nf=10 ad=15.95 as=15.95 pd=115.8 ps=115.8
 xb3_n b3 b2 VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 nf=2 ad=2.61 as=2.61 pd=19.16 ps=19.16
-xb3_p b3 b2 VDD VDD sky130_fd_pr__pfet_01v8 w=44.5 l=0.35 nf=10 ad=12.9 as=12.9 pd=94.8 ps=94.8
+xb3_p b3 b2 vb3 VDD sky130_fd_pr__pfet_01v8 w=55 l=0.35 nf=10 ad=15.95 as=15.95 pd=115.8 ps=115.8
+
+* headers of taper stage 1, off while disabled. 72 um in 12 fingers of 6 um is what fits over the
+* stage's pfet. The crossing rose by 0.28, 0.19, 0.10 and 0.07 vdd at tt with 16, 32, 64 and 96 um
+* headers on the 44.5 um pfet (schematic), so the header is made as wide as the row allows.
+xa3_h va3 enb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=20.88 as=20.88 pd=150.96 ps=150.96
+xb3_h vb3 enb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=12 ad=20.88 as=20.88 pd=150.96 ps=150.96
+
+* clamps that hold a3 and b3 low while disabled, so A and B are high and the bridge's PMOS
+* switches are off. They only hold against leakage with the header off, so 0.5 um keeps a3 light.
+xa3_c a3 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xb3_c b3 enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * final stages, 56 ps rise and 65 ps fall from the inverter table into 0.36 pF of switch gate per leg
 xa4_n A a3 VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48
@@ -41,9 +57,14 @@ xb4_p B b3 VDD VDD sky130_fd_pr__pfet_01v8 w=90 l=0.15 nf=20 ad=26.1 as=26.1 pd=
 * cross-coupled latch, nfet an eighth of the final nfet and pfet twice the nfet. Each gate is
 * held until the other has moved, so neither edge runs ahead, and the nfet-heavy pair pulls the
 * crossing 0.013 to 0.025 vdd down against stage 1. Without it the skew reaches 9.8 ps (drawn).
-xla_n A B VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xla_n A B foot VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xla_p A B VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xlb_n B A VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlb_n B A foot VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xlb_p B A VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* latch footer, off while disabled, where A and B are both high and each latch nfet would pull
+* against a final pfet. Two 3 um fingers as in the latch nfets; 12 um moved the crossing by only
+* 0.003 vdd at tt (schematic).
+xfoot foot ENBUF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 .ends lvds_predriver
