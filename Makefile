@@ -14,7 +14,7 @@ tables:
 	cd sizing && $(PYTHON) gmid.py --jobs $(JOBS) && $(PYTHON) delay.py --jobs $(JOBS)
 
 sizing: tables
-	cd sizing && $(PYTHON) bridge.py && $(PYTHON) ota.py && $(PYTHON) predriver.py
+	cd sizing && $(PYTHON) bridge.py && $(PYTHON) ota.py && $(PYTHON) limit.py && $(PYTHON) predriver.py
 
 # one magic script a drawn block, run in build/layout, where it writes BLOCK.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -26,7 +26,7 @@ vb BSRC VSS pwl(0 {vdd} {t_swap} {vdd} {t_swap+edge} 0)
 ra ASRC A 50
 rb BSRC B 50
 
-xbias VDD VSS IBIAS EN ENBUF VBN VBNC VBO lvds_bias
+xbias VDD VSS IBIAS EN ENBUF VBN VBNC VBO VDD lvds_bias
 xbridge VDDBR VSS VCTRL A B OUTP OUTN VBN VBNC lvds_bridge
 
 * load at each pad

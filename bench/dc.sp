@@ -17,16 +17,25 @@ evbnc rvbnc 0 xdut.vbnc 0 1
 emirror rmirror 0 xdut.xota.mirror 0 1
 eotatail rotatail 0 xdut.xota.tail 0 1
 evref rvref 0 vref 0 1
+esense rsense 0 xdut.xota.sense 0 1
+epgate rpgate 0 xdut.xbias.pgate 0 1
 xrmpt rtop rvctrl rvdd rvdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrmnt rtail rvbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrmnc rbot rvbnc rtail 0 sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xrm4 rvctrl rmirror rvdd rvdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrm2 rvctrl rvref rotatail 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
+* the current limit's replica and reference at their drawn sizes, each read through a 0 V source.
+* Both drains sit at the replica's drain level, which is also about where ILIM settles while the limit acts.
+vrmr rsense rmrdrain 0
+xrmr rmrdrain rvctrl rvdd rvdd sky130_fd_pr__pfet_01v8_lvt w=2.8 l=0.5 ad=0.812 as=0.812 pd=6.18 ps=6.18
+vrmpl rsense rmpldrain 0
+xrmpl rmpldrain rpgate rvdd rvdd sky130_fd_pr__pfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+
 .tran 0.1n 600n 0 1n
 
 .control
-save v(vdd) v(outp) v(outn) v(xdut.vctrl) v(xdut.xbridge.top) v(xdut.xbridge.bot) v(xdut.xbridge.tail) v(xdut.xota.tail)
+save i(vrmr) i(vrmpl) v(vdd) v(outp) v(outn) v(xdut.vctrl) v(xdut.xbridge.top) v(xdut.xbridge.bot) v(xdut.xbridge.tail) v(xdut.xota.tail)
 save @m.xrmpt.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrmnt.msky130_fd_pr__nfet_01v8[vdsat] @m.xrmnc.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xrm4.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xrm2.msky130_fd_pr__nfet_01v8[vdsat]
 run
@@ -38,6 +47,7 @@ let cascode_sat = v(xdut.xbridge.bot) - v(xdut.xbridge.tail) - @m.xrmnc.msky130_
 let vctrl_hi = v(vdd) - v(xdut.vctrl) - abs(@m.xrm4.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let vctrl_lo = v(xdut.vctrl) - v(xdut.xota.tail) - @m.xrm2.msky130_fd_pr__nfet_01v8[vdsat]
 let high_drop = v(xdut.xbridge.top) - max(v(outp), v(outn))
+let limit_ratio = i(vrmr)/i(vrmpl)
 
 * data high, then data low
 foreach when 290n 590n
@@ -51,6 +61,7 @@ foreach when 290n 590n
   meas tran hi_at find vctrl_hi at=$when
   meas tran lo_at find vctrl_lo at=$when
   meas tran drop_at find high_drop at=$when
+  meas tran ratio_at find limit_ratio at=$when
   let vdiff_mv = 1000*abs(outp_at - outn_at)
   let vcm_v = (outp_at + outn_at)/2
   let vctrl_v = vctrl_at
@@ -59,7 +70,8 @@ foreach when 290n 590n
   let vctrl_hi_margin_mv = 1000*hi_at
   let vctrl_lo_margin_mv = 1000*lo_at
   let mp_drop_mv = 1000*drop_at
-  print vdiff_mv vcm_v vctrl_v mpt_sat_margin_mv tail_margin_mv vctrl_hi_margin_mv vctrl_lo_margin_mv mp_drop_mv
+  let replica_ratio = ratio_at
+  print vdiff_mv vcm_v vctrl_v mpt_sat_margin_mv tail_margin_mv vctrl_hi_margin_mv vctrl_lo_margin_mv mp_drop_mv replica_ratio
 end
 quit
 .endc

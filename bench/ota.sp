@@ -13,6 +13,11 @@ rref vref_source vref 50
 ibo vdd vbo 20u
 xmbo vbo vbo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* ILIM reference from the pmos mirror as lvds_bias makes it, 50 uA into its diode
+ipgate pgate 0 50u
+xmpd pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmpl ilim pgate vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+
 * lvds_bridge stand-in at its own sizes, held in the data-high state
 xmpt bridge_top vctrl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2800 l=0.5 nf=140 ad=812 as=812 pd=5681.2 ps=5681.2
 xmp1 outp 0 bridge_top vdd sky130_fd_pr__pfet_01v8 w=250 l=0.15 nf=25 ad=72.5 as=72.5 pd=514.5 ps=514.5
@@ -42,10 +47,10 @@ xrn outn vcms_divider 0 sky130_fd_pr__res_high_po_0p35 l=20
 
 * loop broken at the ota input for voltage injection
 vinject vcms vcms_divider dc 0 ac 1
-xdut vdd 0 vcms vref vctrl outp outn vbo enbuf lvds_ota
+xdut vdd 0 vcms vref vctrl outp outn vbo enbuf ilim lvds_ota
 
 .control
-save v(outp) v(outn) v(vctrl) v(vcms) v(vcms_divider) v(xdut.tail) v(xdut.mirror) v(bridge_top) v(vdd)
+save v(ilim) v(outp) v(outn) v(vctrl) v(vcms) v(vcms_divider) v(xdut.tail) v(xdut.mirror) v(bridge_top) v(vdd)
 op
 
 let vcm_v = (v(outp) + v(outn)) / 2

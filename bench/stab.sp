@@ -12,13 +12,13 @@ vdatasrc datasrc 0 {vdd}
 rdata datasrc data 50
 
 * lvds_tx wiring, with the injection sources between the divider and the ota
-xbias vdd 0 ibias en enbuf vbn vbnc vbo lvds_bias
+xbias vdd 0 ibias en enbuf vbn vbnc vbo ilim lvds_bias
 xpredriver vdd 0 data a b lvds_predriver
 xbridge vdd 0 vctrl a b outp outn vbn vbnc lvds_bridge
 xdivider outp outn vcms 0 lvds_divider
 vinject vcmsota vcms dc 0 ac 1
 iinject 0 vcms dc 0 ac 0
-xota vdd 0 vcmsota vref vctrl outp outn vbo enbuf lvds_ota
+xota vdd 0 vcmsota vref vctrl outp outn vbo enbuf ilim lvds_ota
 
 cloadp outp 0 {1p+ctrace}
 cloadn outn 0 {1p+ctrace}

@@ -48,7 +48,7 @@ snap internal
 # NMOS ring tops on y = 0 under the VSS bus, PMOS ring bottoms on row2 over the VDD
 # bus, and one metal3 track a net in between, reached by metal2 drops.
 set row2 -27.4
-set nets {ENB EN ENBUF VBN IBIAS REF VBNC PGATE VBO}
+set nets {ENB EN ENBUF VBN IBIAS REF VBNC PGATE VBO ILIM}
 set k 0
 foreach net $nets {
     set track($net) [expr {-9.4 - 0.8 * $k}]
@@ -167,7 +167,7 @@ set left [nmos xmbo $left 2 0.5 VBO VBO]
 set left [nmos xdnbo $left 1 0.15 VBO ENB]
 set width [expr {$left - 0.6}]
 
-# pmos row, the three mirror devices side by side in one well
+# pmos row, the four mirror devices side by side in one well
 set left 1.2
 set left [pmos xinv1p $left 2 0.15 ENB EN]
 set left [pmos xinv2p $left 2 0.15 ENBUF ENB]
@@ -175,6 +175,7 @@ set left [pmos xupg $left 1 0.15 PGATE ENBUF]
 set left [pmos xmpd $left 10 1 PGATE PGATE]
 set left [pmos xmpb $left 9 1 VBNC PGATE]
 set left [pmos xmpo $left 3.6 1 VBO PGATE]
+set left [pmos xmpl $left 3.6 1 ILIM PGATE]
 # one well, as tall as xmpd's
 rect nwell 1.02 [expr {$row2 - 0.18}] [expr {$left - 1.02}] [expr {$row2 + 12.01}]
 

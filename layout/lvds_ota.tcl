@@ -156,5 +156,72 @@ rect m4 -1.2 12.8 1.2 [expr {$yc + 9.1}]
 tag OUTP m3 [expr {-$xc - 10.83}] [expr {$yc - 1.0}] [expr {-$xc - 10.13}] [expr {$yc + 1.0}]
 tag OUTN m3 [expr {$xc + 10.13}] [expr {$yc - 1.0}] [expr {$xc + 10.83}] [expr {$yc + 1.0}]
 
+# Top-current limit, right of the pair: the replica and the ILIM pfets in one well over the
+# nfet mirror. The replica is the top source's device at its length, in one finger.
+set xr 6.46
+set yr 5.0
+set xn 7.5
+set yn -2.0
+set xp 16.0
+device xreplica $xr $yr "" sky130_fd_pr__pfet_01v8_lvt w 2.8 l 0.5 nf 1 {*}$ring
+# fingers D S D, left = xmnd (SENSE diode), right = xmnm (ILIM)
+device xsense $xn $yn "" sky130_fd_pr__nfet_01v8 w 4 l 1 nf 2 {*}$ring
+# 13 fingers of 1 um: 0 to 11 = xmpy onto VCTRL, 12 = xmpx, the ILIM diode, on the end stripe
+device xlimit $xp $yr "" sky130_fd_pr__pfet_01v8 w 1 l 0.5 nf 13 {*}$ring
+rect nwell 5.2 2.4 22.4 8.2
+
+# replica: source down to its ring, drain down to the mirror, gate from the top pad on VCTRL
+via1 [expr {$xr - 0.395}] [expr {$yr - 0.9}]
+rect m2 [expr {$xr - 0.525}] [expr {$yr - 2.23}] [expr {$xr - 0.265}] [expr {$yr - 0.9}]
+via1 [expr {$xr - 0.395}] [expr {$yr - 2.23}] pad
+via1 [expr {$xr + 0.395}] [expr {$yr - 0.9}]
+via1 $xr [expr {$yr + 1.72}] pad
+
+# mirror: gate pads bridged on metal1, SENSE onto the left one, source up to the ring
+set s0 [expr {$xn - 1.29}]
+set s2 [expr {$xn + 1.29}]
+rect m1 [expr {$xn - 0.645}] [expr {$yn + 2.16}] [expr {$xn + 0.645}] [expr {$yn + 2.39}]
+via1 [expr {$xn - 0.645}] [expr {$yn + 2.275}] pad
+via1 $s0 [expr {$yn + 1.2}]
+rect m2 [expr {$s0 - 0.13}] [expr {$yn + 1.2}] [expr {$s0 + 0.13}] [expr {$yn + 2.455}]
+rect m2 [expr {$s0 - 0.13}] [expr {$yn + 2.095}] [expr {$xn - 0.515}] [expr {$yn + 2.455}]
+tag SENSE m2 [expr {$xr + 0.265}] [expr {$yn + 2.095}] [expr {$xr + 0.525}] [expr {$yr - 0.9}] net
+via1 $xn [expr {$yn + 1.2}]
+rect m2 [expr {$xn - 0.13}] [expr {$yn + 1.2}] [expr {$xn + 0.13}] [expr {$yn + 2.785}]
+via1 $xn [expr {$yn + 2.785}] pad
+via1 $s2 [expr {$yn + 1.2}]
+
+# ILIM pfets: sources down to the ring, drains 1 to 11 on VCTRL, gates and drain 13 on ILIM
+for {set k 0} {$k <= 13} {incr k} { set f($k) [expr {$xp + ($k - 6.5) * 0.79}] }
+for {set k 0} {$k <= 12} {incr k 2} {
+    via1 $f($k) [expr {$yr - 0.35}]
+    rect m2 [expr {$f($k) - 0.13}] [expr {$yr - 1.33}] [expr {$f($k) + 0.13}] [expr {$yr - 0.35}]
+    via1 $f($k) [expr {$yr - 1.33}] pad
+}
+for {set k 1} {$k <= 13} {incr k 2} { via1 $f($k) [expr {$yr + 0.12}] }
+rect m2 [expr {$f(1) - 0.13}] [expr {$yr - 0.01}] [expr {$f(11) + 0.13}] [expr {$yr + 0.25}]
+for {set k 0} {$k <= 12} {incr k} { via1 [expr {$f($k) + 0.395}] [expr {$yr + 0.82}] pad }
+rect m2 [expr {$f(0) + 0.265}] [expr {$yr + 0.64}] [expr {$f(13) + 0.13}] [expr {$yr + 1.0}]
+rect m2 [expr {$f(13) - 0.13}] [expr {$yr + 0.12}] [expr {$f(13) + 0.13}] [expr {$yr + 0.82}]
+
+# ILIM from the mirror drain up to the gate row
+rect m2 [expr {$s2 - 0.13}] [expr {$yn + 1.2}] [expr {$s2 + 0.13}] [expr {$yr + 1.0}]
+tag ILIM m2 [expr {$s2 - 0.13}] [expr {$yr + 0.64}] [expr {$f(0) + 0.525}] [expr {$yr + 1.0}]
+
+# VCTRL on metal3 from the centre column to the replica gate and the pull-up drains
+rect m3 -0.2 1.4 [expr {$f(1) + 0.595}] 1.8
+rect m3 [expr {$xr - 0.2}] 1.4 [expr {$xr + 0.2}] [expr {$yr + 1.72}]
+via2 $xr [expr {$yr + 1.72}]
+rect m3 [expr {$f(1) + 0.195}] 1.4 [expr {$f(1) + 0.595}] [expr {$yr + 0.12}]
+via2 [expr {$f(1) + 0.395}] [expr {$yr + 0.12}]
+
+# VDD from the pull-up ring down to the replica ring and across to the ILIM pfets' ring
+rect m1 [expr {$xu - 0.1}] [expr {$yr + 2.23}] [expr {$xu + 0.1}] [expr {$ym - 1.33}]
+rect m1 [expr {$xr + 0.8}] [expr {$yr + 2.115}] [expr {$f(0) - 0.3}] [expr {$yr + 2.345}]
+rect m1 [expr {$f(0) - 0.5}] [expr {$yr + 1.33}] [expr {$f(0) - 0.3}] [expr {$yr + 2.345}]
+
+# VSS along the bottom from the pair's ring to the mirror's
+rect m1 4.0 -4.9 [expr {$xn + 0.5}] -4.67
+
 gds write lvds_ota
 quit -noprompt

@@ -1,4 +1,4 @@
-"""Figures that the prbs and enable benches print after ngspice, from the run's raw file.
+"""Figures that the prbs, enable, recovery and dc benches print after ngspice, from the run's files.
 
 Run by signoff as a post script in the project root: python3 -m lvds_tx.post BENCH
 """
@@ -106,12 +106,27 @@ def enable_figures(folder):
     return {"settle_ns": settle * 1e9, "vcm_final_v": final}
 
 
+def recovery_figures(folder):
+    waves = raw.read(folder / "recovery.raw")
+    time = vector(waves, "time")
+    hold = vector(waves, "v(hold)")
+    if hold.max() - hold.min() < 0.5:
+        raise eye.MeasureError("the short is never applied in the run")
+    falling = np.flatnonzero((hold[:-1] >= 0.5) & (hold[1:] < 0.5))
+    if len(falling) != 1:
+        raise eye.MeasureError(f"the short is released {len(falling)} times, and one release is needed")
+    event = time[falling[0]]
+    vcm = (vector(waves, "v(outp)") + vector(waves, "v(outn)")) / 2
+    settle, final = eye.settle_time(time, vcm, event, SETTLE_BAND)
+    return {"settle_ns": settle * 1e9, "vcm_final_v": final}
+
+
 def dc_figures(folder):
     margins = logged_all(folder, "mpt_sat_margin_mv")
     return {"mpt_sat_net_margin_mv": top_source_margin(margins, layout_drops(BRIDGE_LOG))}
 
 
-BENCHES = {"prbs": prbs_figures, "enable": enable_figures, "dc": dc_figures}
+BENCHES = {"prbs": prbs_figures, "enable": enable_figures, "recovery": recovery_figures, "dc": dc_figures}
 
 
 def main(argv):

@@ -1,4 +1,4 @@
-.subckt lvds_bias VDD VSS IBIAS EN ENBUF VBN VBNC VBO
+.subckt lvds_bias VDD VSS IBIAS EN ENBUF VBN VBNC VBO ILIM
 
 * enable buffer
 xinv1n ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -25,6 +25,10 @@ xmbc VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * ota tail gate, 20 uA into 2 um at l = 0.5
 xmpo VBO PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 xmbo VBO VBO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* reference of the top-current limit, about 20 uA out of ILIM into lvds_ota; 3.6 um puts the
+* replica's normal current (5.5 to 6 uA) at a third of it, with room for the replica's mismatch
+xmpl ILIM PGATE VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
 
 * disable
 xdnbn VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -7,9 +7,9 @@
 .include lvds_ota.spice
 
 .subckt lvds_tx VDD VSS EN DATA VREF IBIAS OUTP OUTN
-xbias VDD VSS IBIAS EN ENBUF VBN VBNC VBO lvds_bias
+xbias VDD VSS IBIAS EN ENBUF VBN VBNC VBO ILIM lvds_bias
 xpredriver VDD VSS DATA A B lvds_predriver
 xbridge VDD VSS VCTRL A B OUTP OUTN VBN VBNC lvds_bridge
 xdivider OUTP OUTN VCMS VSS lvds_divider
-xota VDD VSS VCMS VREF VCTRL OUTP OUTN VBO ENBUF lvds_ota
+xota VDD VSS VCMS VREF VCTRL OUTP OUTN VBO ENBUF ILIM lvds_ota
 .ends lvds_tx
