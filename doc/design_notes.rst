@@ -127,6 +127,34 @@ Common-mode step at each data edge
    switches run out of top-source headroom. A switch-gate low level near 0.4 V, which a
    reduced-swing final stage would give, is the remaining lever.
 
+Supply current with an output held at 0 V
+   With an output held at 0 V the common mode collapses, the OTA pulls VCTRL to about 13 mV and
+   the top source turns fully on, which on the drawn core added 25 to 56 mA of supply current
+   over the corners. The top current is now limited. A 2.8/0.5 um pfet_01v8_lvt replica in
+   lvds_ota has its gate on VCTRL and its source on VDD, and an nfet mirror copies its current
+   onto ILIM, against a 20 uA reference that lvds_bias sources into ILIM. The excess enters a
+   1 um pfet diode, and 12 fingers of it pull VCTRL up. The excess that balances the OTA's 20 uA
+   tail is 1.7 uA, so the limit sits about 8 % above the reference. On the extracted blocks the
+   added supply current is 8.8 to 14.5 mA over the five corners and the current between shorted
+   outputs 3.49 to 3.51 mA (``signoff sim signoff/lvds_tx.toml short --corner C --samples 0``).
+   A loop-gain run of the limit, on copies of the extracted netlists with the pull-up gates
+   broken out through a large inductor and OUTP tied to VSS through 0.1 ohm, gave 67.6 to 74.0
+   degrees of phase margin at 12.6 to 19.4 MHz at tt, ss_cold and ff_hot in both data states.
+   The limit adds 8.9 fF of device capacitance to VCTRL, 0.17 % of the top-source gate
+   (ac run at tt on the extracted lvds_ota with and without the limit's devices). These two
+   scratch decks are not kept.
+
+Replica ratio near its limit at ss_cold
+   The replica's drain sits near 0.7 V while the top source works at about 0.3 V of V_SD, which
+   raises the replica's current by 1.3 to 1.4 times, and its single 2.8 um finger falls in a
+   narrower model bin than the top source's 20 um fingers, which adds about 1.26 times more.
+   With a 2.8/1 um reference (15.4 uA) the replica carried 0.39 of it at tt, and with 3.2/1 um
+   0.376 at ss_cold and 0.468 in the worst of 30 mismatch samples (schematic,
+   ``signoff sim signoff/lvds_tx.toml dc --corner ss_cold --samples 30 --schematic``). The
+   reference is now 3.6/1 um, about 20 uA, and the ratio is 0.27 to 0.33 over the corners and
+   0.225 to 0.384 over the mismatch samples on the extracted blocks. The limit rose with it, and
+   12 pull-up fingers in place of 8 cut the excess it needs from 2.5 to 1.7 uA.
+
 Benches
 -------
 
@@ -176,6 +204,11 @@ Control measures in the kick bench
    that writes the waveform for the model, those measures looked for internal vectors that
    .save had dropped and failed. The measures now run in the control section on let vectors.
 
+Short ripple read as a unit error
+   At one corner signoff read the short bench's ripple of 0.006 to 0.013 mA against its 0.5 mA
+   limit as a figure without its unit prefix and left the row unmeasured. The figure is right,
+   because a settled limit moves by a few microamperes, so the bench lists it in as_printed.
+
 Layout
 ------
 
@@ -204,6 +237,16 @@ Integer division in the bias layout
 Gate pads below the metal1 area rule
    The unused gate contact pad of each l = 0.15 um device in lvds_bias was 0.29 by 0.23 um,
    below the 0.083 um2 minimum metal1 area (met1.6). The script widens that pad to 0.4 um.
+
+Gate pads of the limit's nfet mirror
+   The first source strap of the limit's two-finger nfet mirror ran on metal1 between its two
+   bottom gate pads, 0.02 um from each (16 Magic met1.2 errors), because the pads of an
+   l = 1 um finger span the whole gate length. The source now rises on metal2 to the ring, and
+   the two top pads are joined on metal1 and take SENSE.
+
+Wells of the limit's pfets
+   The replica's n-well sat 0.9 um from the OTA pull-up's well (nwell.2a and hvi.5). One n-well
+   rectangle now covers the replica, the ILIM pfets and the gap up to the pull-up's well.
 
 Model
 -----

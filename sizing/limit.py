@@ -13,9 +13,10 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low"]
 TOP = {"w": 2800.0, "l": 0.5, "current": 3.5e-3, "vds": 0.3}
 REPLICA = {"w": 2.8, "vds": 0.9}
 
-# The tables are swept at W = 10 um, the bin of the top source's 20 um fingers. The replica's
-# single 2.8 um finger falls in the 1 to 3 um bin and carried 1.26 times the table's density
-# in the short bench at tt (17.9 uA against 14.2 mA of top current), so it is scaled here.
+# The tables are swept at W = 10 um, the bin of the top source's 20 um fingers, and the replica's
+# single 2.8 um finger falls in the 1 to 3 um bin. With an output held at 0 V at tt (schematic)
+# it carried 17.9 uA against 14.2 mA of top current, 1.26 times the width ratio, so its table
+# currents are scaled by that.
 REPLICA_BIN = 1.26
 
 REFERENCE = 20e-6
