@@ -1,4 +1,4 @@
-"""Figures that the prbs, enable and dc benches print after ngspice, from the run's raw file and log.
+"""Figures that the prbs, enable, recovery and dc benches print after ngspice, from the run's files.
 
 Run by signoff as a post script in the project root: python3 -m lvds_tx.post BENCH
 """
@@ -130,6 +130,21 @@ def state_change(values, name):
     return abs(values[0] - values[1])
 
 
+def recovery_figures(folder):
+    waves = raw.read(folder / "recovery.raw")
+    time = vector(waves, "time")
+    hold = vector(waves, "v(hold)")
+    if hold.max() - hold.min() < 0.5:
+        raise eye.MeasureError("the short is never applied in the run")
+    falling = np.flatnonzero((hold[:-1] >= 0.5) & (hold[1:] < 0.5))
+    if len(falling) != 1:
+        raise eye.MeasureError(f"the short is released {len(falling)} times, and one release is needed")
+    event = time[falling[0]]
+    vcm = (vector(waves, "v(outp)") + vector(waves, "v(outn)")) / 2
+    settle, final = eye.settle_time(time, vcm, event, SETTLE_BAND)
+    return {"settle_ns": settle * 1e9, "vcm_final_v": final}
+
+
 def dc_figures(folder):
     margins = logged_all(folder, "mpt_sat_margin_mv")
     return {"mpt_sat_net_margin_mv": top_source_margin(margins, layout_drops(BRIDGE_LOG))}
@@ -143,7 +158,12 @@ def change_figures(folder):
 
 
 # each group is decided on its own, so a failed group still lets the others print
-BENCHES = {"prbs": (prbs_figures, switching_figures), "enable": (enable_figures,), "dc": (dc_figures, change_figures)}
+BENCHES = {
+    "prbs": (prbs_figures, switching_figures),
+    "enable": (enable_figures,),
+    "recovery": (recovery_figures,),
+    "dc": (dc_figures, change_figures),
+}
 
 
 def main(argv):
