@@ -65,7 +65,7 @@ test: setup sizing layout pytest signoff
 CROSSINGS := sf fs ff_cold_high_supply ff_hot_high_passives ss_cold_low_passives
 crossings: setup layout
 	@status=0; for point in $(CROSSINGS); do \
-	  signoff sim bench/crossings.toml dc prbs stab enable crossing kick --corner $$point --samples 0 -j $(JOBS) \
+	  signoff sim bench/crossings.toml dc prbs stab enable crossing kick short disabled --corner $$point --samples 0 -j $(JOBS) \
 	    --out build/crossings/$$point >build/crossings-$$point.log 2>&1 || status=1; \
 	  tail -n 1 build/crossings-$$point.log; \
 	done; exit $$status
