@@ -6,8 +6,7 @@ first circuit was reviewed again before layout, by working concrete cases throug
 worst corner. Each row below gives the failing case, its severity, the fix or the reason for
 none, and the run that covers it. Unless a row says otherwise, the results are from
 ``signoff run signoff/lvds_tx.toml`` on this revision at the five corners (tt, ss_cold,
-ss_hot, ff_hot and ff_hot_low), with the bridge, predriver, divider and OTA extracted from
-their layouts and only lvds_bias simulated from its SPICE netlist.
+ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extracted layouts.
 
 .. list-table::
    :header-rows: 1
@@ -89,12 +88,10 @@ their layouts and only lvds_bias simulated from its SPICE netlist.
        schematics. A layout that adds unequal capacitance to A and B would raise the ripple
        while LVS still matches and prbs still simulates the schematic.
      - serious
-     - The whole-circuit benches run on the extracted bridge, predriver, divider and OTA, with
-       only lvds_bias from its schematic. The drawn blocks' schematics hold no estimated wire
-       loads.
-     - Every row above and below comes from the extracted blocks, and the run's note names
-       lvds_bias as the one block simulated from SPICE. The predriver's drawn wiring moved the
-       crossing, as the design notes record.
+     - The whole-circuit benches run on all five extracted blocks. The drawn blocks'
+       schematics hold no estimated wire loads.
+     - Every row above and below comes from the extracted blocks. The predriver's drawn wiring
+       moved the crossing, as the design notes record.
    * - R11
      - The top source was sized cold, but its headroom is worst at ss, 1.71 V and 105 C,
        where the hole mobility is lower.
@@ -158,3 +155,42 @@ their layouts and only lvds_bias simulated from its SPICE netlist.
      - minor
      - kick runs at every corner.
      - ``vctrl_kick`` 5.8 to 7.8 mV at one data edge.
+   * - R19
+     - An output held at 0 V collapses the common mode, the amplifier pulls VCTRL to about
+       13 mV and the top source turns fully on: 25 to 56 mA more supply current over the
+       corners against 24 mA for an LVDS driver, on output-current nets drawn for 3.7 mA.
+     - serious
+     - A 2.8/0.5 µm pfet_01v8_lvt replica of the top source in lvds_ota, with its gate on
+       VCTRL, is mirrored onto ILIM against a 20 µA reference from lvds_bias. The excess
+       pulls VCTRL up through 12 pull-up fingers, which limits the top current near 10 mA.
+     - short ``short_circuit_current``: 8.77 to 14.51 mA added with either output at 0 V,
+       ``short_circuit_differential``: 3.49 to 3.51 mA between the shorted outputs.
+       recovery ``short_recovery``: 38.6 to 62.6 ns. dc ``limit_replica_ratio``: 0.27 to 0.33
+       over the corners and 0.38 or less in the 30 mismatch samples at each. stab, enable, kick
+       and the mismatch row were rerun with the limit drawn, and all stay met.
+   * - R20
+     - With EN low and an output held at 0 V, the lvt top source leaks through the PMOS
+       switch that is on, 72 µA at ff_hot. The outputs are not high-impedance when hot.
+     - serious
+     - The predriver forces A and B high while EN is low, so both PMOS switches are off. With
+       that alone the off switches still leaked 16.3 µA at ff_hot, because TOP floats near
+       VDD. A weak pfet in lvds_bridge, on only while EN is low, pulls TOP down, which
+       reverse-biases the off switches.
+     - disabled ``disabled_output_current``: FIGURE_IOZ.
+   * - R21
+     - A clamp that sets a floor on VCTRL cannot serve: the floor sits too close to the normal
+       VCTRL, and an nfet follower would need its gate above VDD. With the gate at VDD the
+       short-circuit current stays 27 to 45 mA.
+     - serious
+     - The limit compares the replica's current with a reference current instead of clamping
+       a voltage (R19).
+     - short ``short_supply_steady``: 0.014 mA peak-to-peak or less over the last 150 ns of
+       each short, so the limit settles without ringing.
+   * - R22
+     - Forcing A and B high in the final stages would make each latch nfet pull against the
+       final pfet that holds the other leg high, 1.07 to 1.83 mA a leg while disabled.
+     - serious
+     - The forcing is done in the stage before the final inverters (72 µm headers and
+       clamps), and the latch nfets share a 6 µm footer that ENBUF turns off.
+     - enable ``idle_current``: 2.31 µA or less. crossing on the drawn predriver: crossing
+       error −0.044 to −0.001 VDD and skew −8.66 to 7.82 ps, all met.

@@ -56,6 +56,12 @@ max = 12
 unit = "mA"
 
 [[spec]]
+name = "short_supply_steady"
+figure = "short.short_ripple_ma"
+max = 0.5
+unit = "mA"
+
+[[spec]]
 name = "short_recovery"
 figure = "short.recovery_ns"
 max = 1000
