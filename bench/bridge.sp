@@ -27,7 +27,7 @@ ra ASRC A 50
 rb BSRC B 50
 
 xbias VDD VSS IBIAS EN ENBUF VBN VBNC VBO VDD lvds_bias
-xbridge VDDBR VSS VCTRL A B OUTP OUTN VBN VBNC lvds_bridge
+xbridge VDDBR VSS VCTRL A B OUTP OUTN VBN VBNC ENBUF lvds_bridge
 
 * load at each pad
 rload OUTP OUTN 100

@@ -13,7 +13,7 @@ rholdn hold outn 1e12
 .tran 0.2n 60n 0 1n
 
 .control
-save i(vhold) v(vdd)
+save i(vhold) v(vdd) v(xdut.xbridge.top)
 foreach side 1 2
   foreach level 0 1
     if $side = 1
@@ -32,6 +32,7 @@ foreach side 1 2
     meas tran held_current avg i(vhold) from=40n to=60n
     let ioz_ua = 1e6*abs(held_current)
     print ioz_ua
+    meas tran top_v avg v(xdut.xbridge.top) from=40n to=60n
   end
 end
 quit

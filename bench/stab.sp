@@ -14,7 +14,7 @@ rdata datasrc data 50
 * lvds_tx wiring, with the injection sources between the divider and the ota
 xbias vdd 0 ibias en enbuf vbn vbnc vbo ilim lvds_bias
 xpredriver vdd 0 data enbuf a b lvds_predriver
-xbridge vdd 0 vctrl a b outp outn vbn vbnc lvds_bridge
+xbridge vdd 0 vctrl a b outp outn vbn vbnc enbuf lvds_bridge
 xdivider outp outn vcms 0 lvds_divider
 vinject vcmsota vcms dc 0 ac 1
 iinject 0 vcms dc 0 ac 0

@@ -128,9 +128,48 @@ Output current while disabled
    disabled_output_current row. The top source's leakage then lifts TOP to 1.92 V at ff_hot,
    so each 250 um switch sees -0.06 V of gate drive with 1.92 V across it and leaks 8.2 uA (one
    switch alone in ngspice at ff, 105 C). The 100 ohm load joins both outputs, so both switches
-   feed the held output. The predriver cannot take the switch gates above VDD, and the row
-   still misses at ff_hot and ff_hot_low. The other corners read 0.18 uA or less, and an
-   output held at VDD draws 0.006 uA or less at every corner.
+   feed the held output. The predriver cannot take the switch gates above VDD, so the row
+   still missed at ff_hot and ff_hot_low. The other corners read 0.18 uA or less, and an
+   output held at VDD drew 0.006 uA or less at every corner.
+
+   TOP is now pulled down while EN is low by a 4/2 um pfet_01v8 from TOP to VSS with its gate
+   on ENBUF, which turns it off while the driver is enabled. Its current falls with TOP, so it
+   draws only what the top source leaks. That is about 30 uA at ff_hot and 23 uA at ff_hot_low,
+   where TOP settles at 1.70 and 1.56 V, and about 1 uA or less at the other corners, where TOP
+   falls to 0.98 to 1.14 V. The size was chosen in copies of the disabled and enable decks with
+   the pull-down's width changed in the extracted bridge netlist, at l = 2 um. I_OZ is the
+   largest of the four held cases, and the supply current is the idle_current figure.
+
+   =========  ===========  ===============  =============  =============
+   Pull-down  I_OZ ff_hot  I_OZ ff_hot_low  Supply ff_hot  Settle ff_hot
+   =========  ===========  ===============  =============  =============
+   none       16.3 uA      12.8 uA          2.3 uA         65 ns
+   1/2 um     7.6 uA       8.3 uA           17.7 uA        70 ns
+   2/2 um     3.0 uA       5.5 uA           25.5 uA        76 ns
+   3/2 um     1.04 uA      3.4 uA           29.5 uA        91 ns
+   4/2 um     0.89 uA      1.97 uA          32.3 uA        116 ns
+   6/2 um     1.13 uA      0.72 uA          35.6 uA        152 ns
+   8/2 um     1.31 uA      0.82 uA          37.7 uA        175 ns
+   =========  ===========  ===============  =============  =============
+
+   The current into an output held at VDD grows with the width and sets I_OZ at ff_hot from
+   4 um on, because TOP sits lower and the switches, with gate and source at VDD, leak across
+   the larger voltage. 4/2 um leaves I_OZ five times under its limit at the worst corner and the supply
+   current 18 uA under its own. On the extracted blocks (``signoff sim signoff/lvds_tx.toml
+   disabled enable dc --corner tt,ss_cold,ss_hot,ff_hot,ff_hot_low --samples 0``) I_OZ is
+   1.97 uA at ff_hot_low, 0.89 uA at ff_hot and 0.046 uA or less at the other corners, the
+   supply current while disabled 32.3 uA at ff_hot, and the top-source margins 71.3 mV and,
+   less the drawn drops, 69.0 mV at ff_hot_low, as on the previous revision.
+
+   The enable settling grew, from 145 to 244 ns at tt and from 143 to 290 ns at ss_hot, and at
+   ss_cold, the slowest corner, from 318 to 326 ns, against 1000 ns. Without the pull-down the
+   outputs rested near 1.57 V at tt while disabled, and when the tail pulled them down at enable
+   the Miller capacitors took VCTRL from 1.79 to 1.34 V with them. With TOP pulled down the
+   outputs rest near 0.3 V, VCTRL falls only to about 1.66 V, and the OTA slews the rest. With
+   the pull-down off while enabled, PRBS7 at tt and ff_hot_low is unchanged against the
+   previous revision (``signoff sim signoff/lvds_tx.toml prbs --corner tt,ff_hot_low
+   --samples 0``, extracted): eye 680.44 against 680.46 mV at tt, ripple 27.72 against
+   27.69 mV at tt and 29.60 against 29.56 mV at ff_hot_low.
 
 Common-mode step at each data edge
    Every data edge lifted the common mode for about 0.5 ns, always upward: 34 mV at tt and

@@ -4,6 +4,7 @@ set mp {w 250 l 0.15 nf 25}
 set mn {w 200 l 0.15 nf 40}
 set mnc {w 175 l 0.15 nf 70}
 set mnt {w 350 l 0.5 nf 70}
+set mpd {w 4 l 2 nf 1}
 
 # floorplan, um
 set rail_height 2.6
@@ -332,6 +333,27 @@ foreach sign {-1 1} {
     }
 }
 
+# TOP pull-down beyond the right edge, under the tap row above the switches. Its source
+# reaches TOP in metal2 below the lane's via stack and its drain the VSS rail in metal3. It
+# sinks under 50 uA, so these wires stay out of the drop report.
+set wf_mpd [finger_width $mpd]
+set x_pd [expr {$edge + 2.4}]
+set y_pd [expr {$tap_top - 1.5 - $wf_mpd / 2}]
+set pd_bottom [expr {$y_pd - $wf_mpd / 2}]
+set pd_pitch [pitch [dict get $mpd l]]
+set pd_right [expr {$x_pd + $pd_pitch / 2 + 0.6}]
+set source_spur [list [lindex $top_bus 0] [expr {$tap_top - 0.6}]]
+set drain_landing [list [expr {$pd_bottom - 1.7}] [expr {$pd_bottom - 0.9}]]
+row $pfet $mpd $x_pd $y_pd 1 0 $source_spur $drain_landing 0
+set x_source [expr {$x_pd - $pd_pitch / 2}]
+set x_drain [expr {$x_pd + $pd_pitch / 2}]
+rect m2 [expr {$top_half - 1.0}] [lindex $source_spur 0] [expr {$x_source + 0.13}] [lindex $source_spur 1]
+bus [expr {$x_drain - 0.3}] [expr {$x_drain + 0.3}] {*}$drain_landing
+rect m3 [expr {$x_drain - 0.3}] [lindex $vss_rail 0] [expr {$x_drain + 0.3}] [lindex $drain_landing 1]
+rect m3 $edge [lindex $vss_rail 0] [expr {$x_drain + 0.3}] [lindex $vss_rail 1]
+tap_row nsd [expr {$edge + 0.4}] $pd_right $lane_out $pd_right $tap_top
+rect nwell [expr {$edge - 0.1}] [expr {$pd_bottom - 0.8}] [expr {$pd_right + 0.4}] [expr {$tap_top + 0.6}]
+
 # ports and probed nets
 set left [expr {-$edge}]
 tag VDD m3 $left [lindex $vdd_bus 0] [expr {$left + 0.6}] [lindex $vdd_bus 1]
@@ -343,6 +365,7 @@ tag OUTP m3 $left [lindex $out_bus 0] [expr {$left + 0.6}] [lindex $out_bus 1]
 tag OUTN m3 $edge [lindex $out_bus 0] [expr {$edge - 0.6}] [lindex $out_bus 1]
 tag VBN m1 $left [expr {$y_mnt - 0.25}] [expr {$left + 0.5}] [expr {$y_mnt + 0.25}]
 tag VBNC m1 $left [expr {$y_mnc - 0.25}] [expr {$left + 0.5}] [expr {$y_mnc + 0.25}]
+tag ENBUF m1 $pd_right [expr {$y_pd - 0.25}] [expr {$pd_right + 0.8}] [expr {$y_pd + 0.25}]
 foreach {name span} [list TOP $top_bus BOT $bot_bus TAIL $tail_bus] {
     rect m2 -0.3 [lindex $span 0] 0.3 [lindex $span 1]
     label $name c m2

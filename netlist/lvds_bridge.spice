@@ -1,9 +1,15 @@
-.subckt lvds_bridge VDD VSS VCTRL A B OUTP OUTN VBN VBNC
+.subckt lvds_bridge VDD VSS VCTRL A B OUTP OUTN VBN VBNC ENBUF
 
 * top source, l = 0.5 because at l = 0.35 no width keeps both 50 mV of saturation
 * at 1.71 V 105 C and VCTRL 100 mV below vdd - 0.2 V at ff_hot; 2800 um (not 2000) wins back
 * the headroom that the narrower pmos switches take
 xmpt TOP VCTRL VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2800 l=0.5 nf=140 ad=812 as=812 pd=5681.2 ps=5681.2
+
+* pull-down of TOP while EN is low, off with ENBUF at VDD. Without it the top source's leakage
+* lifts TOP to 1.92 V at ff_hot, where the off pmos switches leak 16 uA into an output held at 0 V.
+* 4/2 um sinks about 30 uA there (width sweep at l = 2 on the extracted blocks): 3/2 um leaves
+* 3.4 uA at ff_hot_low, and 6/2 um raises the disabled supply current at ff_hot from 32 to 36 uA
+xmpd VSS ENBUF TOP VDD sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pmos switches, 250 um: their channel charge sets the common-mode step at each data edge
 * (500 um gave 34 mV at tt), so they are as narrow as the top source headroom allows
