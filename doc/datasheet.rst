@@ -22,17 +22,20 @@ Block diagram
                                      ▲ VCTRL          │
              VREF ──► lvds_ota ──────┘◄── Cc/2 ×2 ────┘ (from OUTP and OUTN)
                         ▲ VCMS ◄──── lvds_divider ◄──── OUTP, OUTN
-   IBIAS, EN ─► lvds_bias ──► VBN, VBNC (bridge tail), VBO and ENBUF (OTA)
+   IBIAS, EN ─► lvds_bias ──► VBN, VBNC (bridge tail), VBO and ILIM (OTA), ENBUF (all)
 
 =============== ===========================================================================
 Block           Function
 =============== ===========================================================================
-lvds_predriver  complementary inverter chain with a weak cross-coupled latch, drives A and B
-lvds_bridge     four switches between a 2800/0.5 µm PMOS top source and a 70-unit cascoded tail
+lvds_predriver  complementary inverter chain with a weak cross-coupled latch, drives A and B,
+                and forces both high while EN is low
+lvds_bridge     four switches between a 2800/0.5 µm PMOS top source and a 70-unit cascoded
+                tail, with a weak pull-down of TOP while EN is low
 lvds_divider    two res_high_po resistors that sense the output common mode at VCMS
 lvds_ota        five-transistor NMOS-input amplifier, drives VCTRL, Miller-compensated by two
-                cap_mim_m3_1 halves from OUTP and OUTN
-lvds_bias       50 µA reference unit of the tail, cascode and OTA bias, and the enable buffer
+                cap_mim_m3_1 halves from OUTP and OUTN, with the top-current limit
+lvds_bias       50 µA reference unit of the tail, cascode and OTA bias, the limit's 20 µA
+                reference and the enable buffer
 =============== ===========================================================================
 
 Pins
@@ -43,8 +46,8 @@ Pin      Direction Description
 ======== ========= ========================================================================
 VDD      supply    1.71 to 1.98 V
 VSS      supply    ground
-EN       input     high enables the driver; low turns the tail and OTA off and pulls VCTRL
-                   to VDD, which leaves the outputs high-impedance
+EN       input     high enables the driver; low turns the tail and OTA off, pulls VCTRL to
+                   VDD and forces the switches off, which leaves the outputs high-impedance
 DATA     input     CMOS data up to 1 Gb/s; high puts OUTP above OUTN
 VREF     input     1.200 V common-mode reference
 IBIAS    input     50 µA bias current into the pin, from a source to VDD
@@ -83,7 +86,11 @@ for each data state. Each row names its bench. The source is extracted where the
 of all five drawn blocks were simulated from their extracted layouts, and model where the
 figure comes from the model of errors and noise, whose parameters are themselves taken from
 extracted block runs at the same corner. The common-mode step at one edge misses its 15 mV
-design target at every corner. The three attempts to meet it are recorded in the design notes.
+design target at every corner. The three attempts to meet it are recorded in the design notes
+and in the attempt records that the row cites. The transition time at 1.5 Gb/s misses its 200 ps
+stretch target at every corner, because the 100 Ω termination across 3 pF a side alone takes
+about 208 ps from 20 to 80 %. The switching and fault tables come from the same run, each row
+from the bench that it names.
 
 Curves
 ------
@@ -200,6 +207,25 @@ Run time. ``make model-time`` runs the model bench alone at tt and prints the ti
 transistor PRBS7 run against the model's PRBS15, both from that one run. On this revision the
 transistor PRBS7 (147 bits with its lead-in, extracted) took 79.4 s in ngspice and the model's
 PRBS15 (32787 bits) took 3.48 s, a ratio of 23 for 223 times as many bits.
+
+Output faults and the disabled state
+------------------------------------
+
+An output held at 0 V pulls the common mode down, and the loop would answer by turning the top
+source fully on. A 2.8/0.5 µm replica of the top source in lvds_ota, with its gate on VCTRL,
+carries about 1/1000 of the top current. An nfet mirror compares that current with a 20 µA
+reference from lvds_bias, and the excess pulls VCTRL up, which holds the top current near
+10 mA for as long as the fault lasts. In normal operation the replica carries about a third of
+the reference, so the limit stays off. The short bench holds each output at 0 V through
+0.1 Ω in each data state and then shorts the outputs together, and the recovery bench releases
+a short and times the common mode's return. Their rows are in the fault table above.
+
+While EN is low the predriver holds both switch gates high, so both PMOS switches are off, and
+a 4/2 µm pfet in lvds_bridge pulls TOP down against the leakage of the lvt top source, to
+1.70 V at ff_hot and 1.11 V at tt, which reverse-biases the off switches (disabled bench of the
+signoff run, extracted). That pull-down is most of the 32 µA of disabled supply current at
+ff_hot. The disabled bench holds each output at
+0 V and at VDD in turn with EN low.
 
 Integration
 -----------

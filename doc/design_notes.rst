@@ -108,6 +108,15 @@ Crossing at fast, cold, high supply
    or at the signoff corners, where the crossing error reaches -0.043 VDD at ss_cold and
    -0.044 VDD at ff_hot.
 
+Crossing at sf after the re-trim
+   With the 55 um stage -1 pfet the whole ``make crossings`` run, on all five extracted blocks,
+   met fs and ff, 1.98 V, -40 C but missed at sf: -0.065 and -0.061 VDD of crossing error and
+   -12.4 and 11.6 ps of skew, rising and falling DATA, where the previous revision read -0.029
+   and -0.027 VDD. Over the five points the crossing now spans -0.065 to 0.048 VDD, wider than
+   the 0.1 VDD window, so the stage -1 width alone cannot meet all of them, and the earlier
+   width (0.077 VDD at ff, 1.98 V, -40 C) spanned 0.106 VDD. No change was made in this
+   revision. The sf rows are listed in the pending list with these figures.
+
 Stage -1 headers and the crossing
    Forcing A and B high while EN is low needs stage -1 to pull its output low and to cut its
    pull-up. The pull-up is cut by a pfet header in series with the stage -1 pfet, and the

@@ -23,7 +23,7 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
        per edge. At ss_cold VCTRL is kicked below the OTA's range.
      - serious
      - Cc is two equal cap_mim_m3_1 halves (0.7 pF each) from VCTRL to OUTP and to OUTN.
-     - prbs ``vcm_ripple``: 25.0 to 31.1 mV over the five corners. kick ``vctrl_kick``: 5.8 to 7.8 mV at one data edge. stab with 0 and 5 pF:
+     - prbs ``vcm_ripple``: 25.1 to 29.8 mV over the five corners. kick ``vctrl_kick``: 6.2 to 8.2 mV at one data edge. stab with 0 and 5 pF:
        72.0 degrees or more (ff_hot, 5 pF).
    * - R2
      - MPT in triode. At ss_cold its output conductance turns each TOP fall into extra top
@@ -39,14 +39,14 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
        either the saturation margin when hot or the VCTRL range at ff_hot, never both (design
        notes).
      - dc ``vctrl_range_high`` 125.4 mV (ff_hot), ``vctrl_range_low`` 450.4 mV (ss_cold). ``vcm_static``
-       1.1985 to 1.1997 V, ``vcm_static_mismatch`` 1.1928 to 1.2078 V.
+       1.1985 to 1.1997 V, ``vcm_static_mismatch`` 1.1912 to 1.2048 V.
    * - R4
      - The VCTRL pull-up gated by ENB conducts while enabled and holds VCTRL at VDD, and
        VCTRL floats while disabled.
      - serious
      - The pull-up gate is ENBUF, a buffered EN from lvds_bias.
-     - enable ``vctrl_disabled``: under 0.0001 mV from VDD at every corner. ``idle_current``:
-       7.8 µA at ff_hot, 0.01 µA at tt.
+     - enable ``vctrl_disabled``: under 0.001 mV from VDD at every corner. ``idle_current``:
+       32.3 µA at ff_hot, most of it the TOP pull-down of R20, and 0.07 µA at tt.
    * - R5
      - Switches sized to a 0.25 pF gate budget leave BOT at 0.45 to 0.6 V at ss_cold, below
        what the tail and cascode need.
@@ -55,14 +55,14 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
        250/0.15 µm (R13). The final predriver stages are sized for the switch gates and
        the drawn wiring.
      - dc ``bot_headroom`` 0.717 V and ``tail_saturation`` 130.9 mV at ss_cold. ``supply_power``
-       8.19 mW at tt. Crossing bench: switch-gate edges of 49.7 to 82.5 ps over the five corners, 20 to 80 %.
+       8.25 mW at tt. Crossing bench: switch-gate edges of 49.7 to 89.2 ps over the five corners, 20 to 80 %.
    * - R6
      - The NMOS switch is no cascode at tt and ff_hot. BOT exceeds the low output level, so MN
        is in triode and BOT exchanges about 0.1 pC with the outputs at each edge.
      - minor
      - Accepted and budgeted. The step runs of R13 showed the NMOS side to carry about a fifth
        of the PMOS switches' channel charge.
-     - prbs ``vcm_ripple`` at ff_hot: 26.0 mV against 80 mV.
+     - prbs ``vcm_ripple`` at ff_hot: 26.9 mV against 80 mV.
    * - R7
      - A fixed crossing target of 0.65 VDD leaves a 20 to 40 mV step at ss_cold, because the
        equal dead-time point moves with the corner.
@@ -70,19 +70,19 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
      - The crossing is set by the stage before the final inverters and the latch. The target of
        each corner is taken from replica switch fingers biased at the probed TOP, BOT and
        outputs (R14).
-     - crossing ``crossing_rising_data`` −0.023 to 0.023 VDD, ``crossing_falling_data`` −0.005 to 0.025 VDD, against ±0.05 VDD at the five corners.
+     - crossing ``crossing_rising_data`` −0.043 to −0.017 VDD, ``crossing_falling_data`` −0.044 to −0.001 VDD, against ±0.05 VDD at the five corners.
    * - R8
      - The A and B paths differ by one inversion, so the skew moves in opposite directions for
        rising and falling data.
      - minor
      - A transmission gate that is always on stands in for the missing inversion.
-     - crossing ``skew_rising_data`` −4.4 to 3.9 ps, ``skew_falling_data`` −6.0 to 0.9 ps, at the equal
+     - crossing ``skew_rising_data`` −8.7 to −3.1 ps, ``skew_falling_data`` 0.3 to 7.8 ps, at the equal
        dead-time level.
    * - R9
      - Power counted at twice the real switching rate, with too small a gate load.
      - minor
      - Recomputed with the real gate load.
-     - prbs ``supply_power`` 8.19 mW at tt.
+     - prbs ``supply_power`` 8.25 mW at tt.
    * - R10
      - Rows that the specification sets on extracted layouts can pass on the hand-written
        schematics. A layout that adds unequal capacitance to A and B would raise the ripple
@@ -115,9 +115,9 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
      - Found by runs to be the channel charge of the PMOS switches (design notes). MP went from
        500 to 250 µm and MPT from 2000 to 2800 µm to keep its margin. Own rows
        ``vcm_step_rising_data`` and ``vcm_step_falling_data`` at every corner.
-     - kick: 17.0 to 23.0 mV (rising) and 15.7 to 23.5 mV (falling) against 15 mV, unmet after three recorded
+     - kick: 18.2 to 24.0 mV (rising) and 16.7 to 24.5 mV (falling) against 15 mV, unmet after three recorded
        attempts and listed in the pending list. The PRBS7 ripple at ff_hot_low fell from
-       54.1 mV on the first circuit to 28.3 mV.
+       54.1 mV on the first circuit to 29.6 mV.
    * - R14
      - The dc and crossing benches read device parameters of drawn blocks, which extraction
        renumbers.
@@ -165,7 +165,8 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
        pulls VCTRL up through 12 pull-up fingers, which limits the top current near 10 mA.
      - short ``short_circuit_current``: 8.77 to 14.51 mA added with either output at 0 V,
        ``short_circuit_differential``: 3.49 to 3.51 mA between the shorted outputs.
-       recovery ``short_recovery``: 38.6 to 62.6 ns. dc ``limit_replica_ratio``: 0.27 to 0.33
+       recovery ``short_recovery``: 38.6 to 62.6 ns. ``make crossings``: 14.5 mA or less at
+       the five points outside the signoff corners. dc ``limit_replica_ratio``: 0.27 to 0.33
        over the corners and 0.38 or less in the 30 mismatch samples at each. stab, enable, kick
        and the mismatch row were rerun with the limit drawn, and all stay met.
    * - R20
@@ -176,7 +177,8 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
        that alone the off switches still leaked 16.3 µA at ff_hot, because TOP floats near
        VDD. A weak pfet in lvds_bridge, on only while EN is low, pulls TOP down, which
        reverse-biases the off switches.
-     - disabled ``disabled_output_current``: FIGURE_IOZ.
+     - disabled ``disabled_output_current``: 1.97 µA at ff_hot_low, 0.89 µA at ff_hot and
+       0.05 µA or less at the other corners, against 10 µA. enable ``idle_current``: 32.3 µA or less.
    * - R21
      - A clamp that sets a floor on VCTRL cannot serve: the floor sits too close to the normal
        VCTRL, and an nfet follower would need its gate above VDD. With the gate at VDD the
@@ -192,5 +194,7 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
      - serious
      - The forcing is done in the stage before the final inverters (72 µm headers and
        clamps), and the latch nfets share a 6 µm footer that ENBUF turns off.
-     - enable ``idle_current``: 2.31 µA or less. crossing on the drawn predriver: crossing
-       error −0.044 to −0.001 VDD and skew −8.66 to 7.82 ps, all met.
+     - enable ``idle_current``: 32.3 µA or less with the TOP pull-down of R20. crossing on the drawn predriver: crossing
+       error −0.044 to −0.001 VDD and skew −8.66 to 7.82 ps, all met at the five corners.
+       ``make crossings``: met at four of the five points outside them, missed at sf (−0.065
+       VDD, −12.4 ps), which the pending list holds.

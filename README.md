@@ -9,7 +9,7 @@ All five blocks are drawn, and the whole circuit is judged on their extracted la
                                    ▲ VCTRL          │
            VREF ──► lvds_ota ──────┘◄── Cc/2 ×2 ────┘ (from OUTP and OUTN)
                       ▲ VCMS ◄──── lvds_divider ◄──── OUTP, OUTN
- IBIAS, EN ─► lvds_bias ──► VBN, VBNC (bridge tail), VBO and ENBUF (OTA)
+ IBIAS, EN ─► lvds_bias ──► VBN, VBNC (bridge tail), VBO and ILIM (OTA), ENBUF (all)
 ```
 
 ## Results
@@ -20,17 +20,35 @@ The figures below are from `signoff run signoff/lvds_tx.toml` on this revision (
 |---|---|---|---|---|---|
 | \|VOUTP − VOUTN\| in each static data state | 250 to 400 | 348.3 to 350.0 | mV | ss_cold, ff_hot | extracted |
 | Static VCM, without trim | 1.125 to 1.275 | 1.1985 | V | ff_hot_low | extracted |
-| Static VCM, 30 mismatch samples at each corner | 1.125 to 1.275 | 1.1882 to 1.2115 | V | ss_cold samples 19 and 16 | extracted |
-| VCM ripple, PRBS7 at 1 Gb/s, 2 pF trace | at most 80 | 30.7 | mV | ss_cold | extracted |
-| Eye height, PRBS7 at 1 Gb/s, 2 pF trace | at least 400 | 677.2 | mV | ff_hot | extracted |
-| Eye height at 1.5 Gb/s (stretch) | at least 350 | 620.6 | mV | ss_cold | extracted |
+| Static VCM, 30 mismatch samples at each corner | 1.125 to 1.275 | 1.1912 to 1.2048 | V | ss_cold sample 26, ff_hot sample 19 | extracted |
+| VCM ripple, PRBS7 at 1 Gb/s, 2 pF trace | at most 80 | 29.8 | mV | ss_cold | extracted |
+| Eye height, PRBS7 at 1 Gb/s, 2 pF trace | at least 400 | 677.5 | mV | ff_hot | extracted |
+| Eye height at 1.5 Gb/s (stretch) | at least 350 | 616.8 | mV | ss_cold | extracted |
 | Loop phase margin, 0 and 5 pF trace | at least 55 | 72.0 | deg | ff_hot, 5 pF | extracted |
-| VCM settling after enable, within 25 mV | at most 1000 | 274.1 | ns | ss_cold | extracted |
-| Supply power, PRBS7 at 1 Gb/s | at most 16 | 8.19 | mW | tt | extracted |
+| VCM settling after enable, within 25 mV | at most 1000 | 326.5 | ns | ss_cold | extracted |
+| Supply power, PRBS7 at 1 Gb/s | at most 16 | 8.25 | mW | tt | extracted |
 | Bit errors, PRBS7 at 1 Gb/s | 0 | 0 | | every corner | extracted |
-| Model eye against transistors, PRBS7 at 1 Gb/s | at most 20 | 3.9 | mV | tt | model against extracted |
+| Model eye against transistors, PRBS7 at 1 Gb/s | at most 20 | 3.8 | mV | tt | model against extracted |
 
-The project's own rows are in `signoff/lvds_tx.toml`: headroom of the top source (also less the drawn VDD and TOP drops), tail and OTA output, the disabled state, the switch-gate crossing and skew, the control-voltage kick and the common-mode step at one data edge. The model's own rows hold its eye within 20 mV of the transistors at the other four corners (worst 6.4 mV, ss_hot) and its PRBS7 ripple within 5 mV at all five (worst 3.0 mV, ss_cold), and judge its PRBS15 prediction against the specification's eye and ripple limits (eye 670.8 mV or more, ripple 32.7 mV or less). All are met in the same run except the common-mode step at each data edge, 16.2 to 23.7 mV against 15 mV, which is listed with its three recorded attempts in `signoff/pending`. That list, which CI prints, holds every figure not yet met. Each drawn block also has its own configuration (`signoff/lvds_bridge.toml` and the others), which runs Magic and KLayout DRC, netgen LVS and one row on the extracted block alone. The crossings that the signoff corners omit are run by `make crossings` outside CI and recorded in `doc/crossings.rst`. `make latch-effect` compares the predriver with and without its latch, recorded in `doc/latch.rst`.
+The project's own rows are in `signoff/lvds_tx.toml`: headroom of the top source (also less the drawn VDD and TOP drops), tail and OTA output, the disabled state, the switch-gate crossing and skew, the control-voltage kick, the common-mode step at one data edge, and the driver rows below. The model's own rows hold its eye within 20 mV of the transistors at the other four corners (worst 6.6 mV, ff_hot) and its PRBS7 ripple within 5 mV at all five (worst 3.0 mV, ss_cold), and judge its PRBS15 prediction against the specification's eye and ripple limits (eye 670.9 mV or more, ripple 34.0 mV or less). All are met in the same run except two. The common-mode step at each data edge, 16.7 to 24.5 mV against 15 mV, is out of reach after three recorded attempts and is listed in `signoff/pending`. The transition time at 1.5 Gb/s, a stretch row, misses its 200 ps at every corner (248.9 to 276.6 ps), because the 100 Ω load across 3 pF a side alone takes about 208 ps from 20 to 80 %. The pending list, which CI prints, holds every figure not yet met. Each drawn block also has its own configuration (`signoff/lvds_bridge.toml` and the others), which runs Magic and KLayout DRC, netgen LVS and one row on the extracted block alone. The crossings that the signoff corners omit are run by `make crossings` outside CI and recorded in `doc/crossings.rst`. There the switch-gate crossing and skew miss at sf, which the pending list also holds. `make latch-effect` compares the predriver with and without its latch, recorded in `doc/latch.rst`.
+
+The driver rows are those that a vendor's LVDS driver table gives, from the same run:
+
+| Row | Limit | Worst | Unit | Where |
+|---|---|---|---|---|
+| Supply current added with an output held at 0 V | at most 24 | 14.5 | mA | ff_hot |
+| Current between the outputs shorted together | at most 12 | 3.51 | mA | ff_hot |
+| Supply current peak-to-peak during a short | at most 0.5 | 0.014 | mA | ss_hot |
+| VCM within 25 mV after a short is released | at most 1000 | 62.6 | ns | ff_hot_low |
+| Limit replica over its reference, normal operation, 30 mismatch samples a corner | at most 0.5 | 0.378 | | ss_cold sample 4 |
+| Output current with EN low, output at 0 V or VDD | at most 10 | 1.97 | µA | ff_hot_low |
+| Supply current with EN low, less IBIAS | at most 50 | 32.3 | µA | ff_hot |
+| Differential transition time, 20 to 80 %, 1 Gb/s | at most 300 | 276.6 | ps | ff_hot |
+| Propagation delay, t_PLH and t_PHL | at most 1000 | 710.1 | ps | ss_hot |
+| Pulse skew, \|t_PHL − t_PLH\| | at most 50 | 34.2 | ps | ss_cold |
+| Deterministic jitter, peak-to-peak, PRBS7 | at most 50 | 36.0 | ps | ss_cold |
+| Change of \|VOD\| between data states | at most 50 | 0.005 | mV | ss_cold |
+| Change of static VCM between data states | at most 50 | 0.012 | mV | ss_cold |
 
 ![PRBS7 eye at tt and at the worst corner](doc/eye.png)
 
@@ -44,11 +62,11 @@ The bias, bridge, predriver, divider and OTA are drawn by one Magic script each 
 
 | Block | Size (µm) | Area (µm²) | Extracted wiring (fF) | Own row over its corners (extracted) |
 |---|---|---|---|---|
-| lvds_bias | 34 × 30 | 1011 | 93 | one tail unit on VBN and VBNC 49.99 to 50.05 µA |
-| lvds_bridge | 62 × 83 | 5205 | 1845 | vdiff 349.1 to 350.9 mV |
-| lvds_predriver | 52 × 18 | 951 | 188 | A to B path skew −2.74 to 2.18 ps |
+| lvds_bias | 34 × 30 | 1011 | 104 | one tail unit on VBN and VBNC 49.99 to 50.05 µA, the limit's reference 18.9 to 20.5 µA |
+| lvds_bridge | 67 × 83 | 5617 | 1854 | vdiff 349.1 to 350.9 mV |
+| lvds_predriver | 57 × 25 | 1444 | 313 | A to B path skew −2.95 to 2.12 ps |
 | lvds_divider | 4 × 26 | 116 | 2.7 | load on the 100 Ω differential 0.22 to 0.26 % |
-| lvds_ota | 44 × 39 | 1705 | 120 | phase margin with a bench stand-in, 74.2 degrees or more |
+| lvds_ota | 44 × 39 | 1726 | 151 | phase margin with a bench stand-in, 74.2 degrees or more |
 
 The output-current nets of the bridge (VDD, TOP, OUTP, OUTN, BOT, TAIL and VSS) are drawn for under 10 mV of drop at 3.7 mA, fed from both ends, and `make layout` prints each drop from the drawn widths and lengths. The largest is 1.75 mV, on TOP. Extraction gives capacitance only, so these printed drops are the only account of wire resistance, and the top-source margin row less the VDD and TOP drops (`mpt_saturation_drawn`) keeps 69.0 mV at ff_hot_low.
 
@@ -59,7 +77,7 @@ The output-current nets of the bridge (VDD, TOP, OUTP, OUTN, BOT, TAIL and VSS) 
 | VDD, VSS | 1.71 to 1.98 V supply and ground |
 | VREF | 1.200 V common-mode reference, from a source of 50 Ω or less |
 | IBIAS | 50 µA into the bias mirror, from a current source to VDD |
-| EN | high enables the driver, low holds the outputs high-impedance and the supply current under 50 µA |
+| EN | high enables the driver. Low turns the tail and the OTA off, pulls VCTRL to VDD, forces both switch gates high and pulls TOP down, so that at every corner an output held at 0 V or at VDD takes at most 10 µA and the supply current, less IBIAS, is at most 50 µA |
 | DATA | CMOS data at up to 1 Gb/s, high puts OUTP above OUTN |
 | OUTP, OUTN | 100 Ω differential load, 1 pF of pad and up to 5 pF of trace on each side |
 
@@ -118,11 +136,14 @@ Every bench feeds DATA, EN and VREF through 50 Ω with 100 ps edges, IBIAS as 50
 
 | Bench | Prints |
 |---|---|
-| dc | `vdiff_mv`, `vcm_v`, `vctrl_v` and the headroom margins, once for each data state, from a transient |
-| prbs | `eye_mv`, `vcm_ripple_mv`, `power_mw` and `bit_errors` for PRBS7 at `rate` (1 Gb/s unless set) after 16 lead-in bits |
+| dc | `vdiff_mv`, `vcm_v`, `vctrl_v`, the headroom margins and the limit's replica ratio, once for each data state, from a transient, and the change of VOD and VOS between the two |
+| prbs | `eye_mv`, `vcm_ripple_mv`, `power_mw` and `bit_errors` for PRBS7 at `rate` (1 Gb/s unless set) after 16 lead-in bits, and the transition time, propagation delay, pulse skew and jitter of the same waveform |
 | stab | `pm_deg` and `ugf_hz` by Tian's method (voltage and current injection) at the OTA's VCMS input, the worse of the two data states, with the voltage-injection margin printed beside it |
 | enable | `settle_ns` from the disabled state, VCTRL and the supply current while disabled |
 | crossing | the A and B crossing against the equal dead-time point, and the skew at that level, for each edge direction |
+| short | the supply current added with OUTP and then OUTN held at 0 V in each data state, the current between the two outputs shorted together, and the supply ripple during each short |
+| recovery | `settle_ns` of VCM after OUTP held at 0 V is released |
+| disabled | `ioz_ua`, the current into each output held at 0 V and at VDD with EN low |
 | kick | the VCTRL excursion and the common-mode step at one falling and one rising data edge |
 | vref_step | overshoot and 10 to 90 % rise of VCM after a 10 mV VREF step, a check of the loop's phase margin in the time domain |
 | model | a command bench (`python3 -m lvds_tx.model_bench`): the block runs below, the transistor PRBS7, and the model's PRBS7 and PRBS15 eye and ripple, its static common mode and its random-jitter estimate |
