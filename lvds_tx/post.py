@@ -107,20 +107,30 @@ def switching_figures(folder):
     }
 
 
-def enable_figures(folder):
-    waves = raw.read(folder / "enable.raw")
+def common_mode_settling(folder, raw_name, control, rising, event_name):
+    """Settling of VCM after the one crossing of a control node through its mid-level."""
+    waves = raw.read(folder / raw_name)
     time = vector(waves, "time")
-    enable = vector(waves, "v(en)")
-    swing = enable.max() - enable.min()
+    level = vector(waves, control)
+    swing = level.max() - level.min()
     if swing < 0.5:
-        raise eye.MeasureError("EN never switches in the run")
-    rising = np.flatnonzero((enable[:-1] < enable.min() + swing / 2) & (enable[1:] >= enable.min() + swing / 2))
-    if len(rising) != 1:
-        raise eye.MeasureError(f"EN rises {len(rising)} times, and one rise is needed")
-    event = time[rising[0]]
+        raise eye.MeasureError(f"{event_name} never happens in the run")
+    above = level >= level.min() + swing / 2
+    crossings = np.flatnonzero(above[1:] & ~above[:-1] if rising else above[:-1] & ~above[1:])
+    if len(crossings) != 1:
+        raise eye.MeasureError(f"{event_name} happens {len(crossings)} times, and once is needed")
+    event = time[crossings[0]]
     vcm = (vector(waves, "v(outp)") + vector(waves, "v(outn)")) / 2
     settle, final = eye.settle_time(time, vcm, event, SETTLE_BAND)
     return {"settle_ns": settle * 1e9, "vcm_final_v": final}
+
+
+def enable_figures(folder):
+    return common_mode_settling(folder, "enable.raw", "v(en)", True, "the rise of EN")
+
+
+def recovery_figures(folder):
+    return common_mode_settling(folder, "recovery.raw", "v(hold)", False, "the release of the short")
 
 
 def state_change(values, name):
@@ -128,21 +138,6 @@ def state_change(values, name):
     if len(values) != 2:
         raise eye.MeasureError(f"run.log holds {len(values)} values of {name}, and one for each data state is needed")
     return abs(values[0] - values[1])
-
-
-def recovery_figures(folder):
-    waves = raw.read(folder / "recovery.raw")
-    time = vector(waves, "time")
-    hold = vector(waves, "v(hold)")
-    if hold.max() - hold.min() < 0.5:
-        raise eye.MeasureError("the short is never applied in the run")
-    falling = np.flatnonzero((hold[:-1] >= 0.5) & (hold[1:] < 0.5))
-    if len(falling) != 1:
-        raise eye.MeasureError(f"the short is released {len(falling)} times, and one release is needed")
-    event = time[falling[0]]
-    vcm = (vector(waves, "v(outp)") + vector(waves, "v(outn)")) / 2
-    settle, final = eye.settle_time(time, vcm, event, SETTLE_BAND)
-    return {"settle_ns": settle * 1e9, "vcm_final_v": final}
 
 
 def dc_figures(folder):
