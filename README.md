@@ -92,7 +92,7 @@ make sim     # the layouts, then PRBS7 at 1 Gb/s at tt on the extracted blocks: 
 make test    # the sizing tables, the layouts, the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Debian and Python packages first and then runs `make test`. On a clean clone of this revision with an empty HOME it took 672 s on 8 cores, of which the whole-circuit configuration's rows took 553 s (the model bench is the longest run) and its two planted faults 17 s.
+`.ci/run` installs the Debian and Python packages first and then runs `make test`. On a clean clone of this revision with an empty HOME it took 985 s on 8 cores, of which the whole-circuit configuration's rows took 772 s (the model bench is the longest run) and its three planted faults 91 s.
 
 Longer runs are make targets outside CI, whose results are recorded in the documents:
 
