@@ -314,6 +314,24 @@ Short ripple read as a unit error
    limit as a figure without its unit prefix and left the row unmeasured. The figure is right,
    because a settled limit moves by a few microamperes, so the bench lists it in as_printed.
 
+Out-of-reach entries as plain text
+   The two common-mode step rows first listed their three attempts as sentences in
+   ``out_of_reach``. signoff reads each entry as the path of an attempt record, found no such
+   file and raised an error on both rows, so the run failed. Each attempt is now a short record
+   under ``doc/attempts/``, and the rows name those files.
+
+Disabled output current read as a unit error
+   With the TOP pull-down in place the disabled bench prints under 0.01 uA at most corners and
+   points, and signoff left the row unmeasured at every point of ``make crossings``, taking the
+   figure for one without its unit prefix. The nanoampere leakage is the real figure, so both
+   configurations list ``ioz_ua`` in the bench's ``as_printed``.
+
+Faults run alone
+   ``signoff run signoff/lvds_tx.toml --only faults`` first needs a clean run of every row, and
+   at -j 3 that reference run did not finish within signoff's 60-minute time-out, so the faults
+   group ended in an error. The faults are judged in the whole run, where the clean rows are
+   already at hand (94 s for the three faults in ``make test``).
+
 Layout
 ------
 
