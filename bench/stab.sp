@@ -19,6 +19,7 @@ xdivider outp outn vcms 0 lvds_divider
 vinject vcmsota vcms dc 0 ac 1
 iinject 0 vcms dc 0 ac 0
 xota vdd 0 vcmsota vref vctrl outp outn vbo enbuf ilim lvds_ota
+xdecap vdd 0 lvds_decap
 
 cloadp outp 0 {1p+ctrace}
 cloadn outn 0 {1p+ctrace}

@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
 NETLIST = ROOT / "netlist"
 TOP = NETLIST / "lvds_tx.spice"
-CELLS = ("lvds_bias", "lvds_bridge", "lvds_divider", "lvds_ota", "lvds_predriver")
+CELLS = ("lvds_bias", "lvds_bridge", "lvds_decap", "lvds_divider", "lvds_ota", "lvds_predriver")
 
 # the prbs bench's load and rate (bench/fixture.spice, bench/prbs.sp)
 LOAD_RESISTANCE = 100.0
@@ -57,20 +57,33 @@ def top_level():
                    if not line.lower().startswith(".include"))
 
 
+def holds_macro(netlist):
+    """Whether signoff's cells hold the extracted lvds_tx, which is then simulated in place of the top level."""
+    path = Path(netlist)
+    return path.is_file() and re.search(r"(?im)^\.subckt\s+lvds_tx\s", path.read_text(errors="replace")) is not None
+
+
+def flat_probes(text):
+    """Probes into the blocks of the extracted macro, whose inner nets are flattened (xdut.xbridge.top is xdut.xbridge_top)."""
+    return re.sub(r"(?i)(?<![\w.])(xdut\.x\w+)\.", r"\1_", text)
+
+
 def expand(deck, header, netlist, vdd):
     """The deck with signoff's models and cells in place of the project's includes."""
     lines = deck.read_text().splitlines()
     body = [lines[0], f".include {header}", f".include {netlist}"]
+    macro = holds_macro(netlist)
     for line in lines[1:]:
         match = re.match(r"(?i)\s*\.include\s+(\S+)", line)
         if line.strip().lower() == ".end":
             continue
         if not match:
-            body.append(line)
+            body.append(flat_probes(line) if macro else line)
             continue
         target = (deck.parent / match.group(1)).resolve()
         if target == TOP.resolve():
-            body.append(top_level())
+            if not macro:
+                body.append(top_level())
         elif target.parent == NETLIST.resolve() and target.stem in CELLS:
             continue
         elif target.parent == BENCH.resolve() and target.is_file():

@@ -1,4 +1,4 @@
-"""Figures that the prbs, enable, recovery and dc benches print after ngspice, from the run's files.
+"""Figures that the prbs, package, enable, recovery and dc benches print after ngspice, from the run's files.
 
 Run by signoff as a post script in the project root: python3 -m lvds_tx.post BENCH
 """
@@ -67,9 +67,9 @@ def vector(waves, name):
     return np.real(waves[name])
 
 
-def prbs_run(folder):
-    """Waves, bit period, eye and judged window of one prbs bench run."""
-    waves = raw.read(folder / "prbs.raw")
+def prbs_run(folder, raw_name="prbs.raw"):
+    """Waves, bit period, eye and judged window of one prbs or package bench run."""
+    waves = raw.read(folder / raw_name)
     time = vector(waves, "time")
     outp, outn = vector(waves, "v(outp)"), vector(waves, "v(outn)")
     period = logged(folder, "bit_period")
@@ -87,6 +87,41 @@ def prbs_figures(folder):
         "vcm_ripple_mv": eye.ripple(time, (outp + outn) / 2, start, stop) * 1e3,
         "bit_errors": result.errors,
         "eye_phase_ps": result.centre * 1e12,
+    }
+
+
+def lowpass(time, value, corner, step=1e-12):
+    """value through a second-order Butterworth low-pass of the given corner, on a uniform grid."""
+    grid = np.arange(time[0], time[-1], step)
+    samples = np.interp(grid, time, value)
+    # bilinear transform with the corner prewarped
+    k = np.tan(np.pi * corner * step)
+    norm = 1 + np.sqrt(2) * k + k * k
+    b = np.array([k * k, 2 * k * k, k * k]) / norm
+    a1, a2 = 2 * (k * k - 1) / norm, (1 - np.sqrt(2) * k + k * k) / norm
+    out = np.empty_like(samples)
+    x1 = x2 = samples[0]
+    y1 = y2 = samples[0]
+    for index, x in enumerate(samples):
+        y = b[0] * x + b[1] * x1 + b[2] * x2 - a1 * y1 - a2 * y2
+        out[index] = y
+        x2, x1, y2, y1 = x1, x, y1, y
+    return grid, out
+
+
+def package_figures(folder):
+    """The prbs eye, ripple and errors at the load, and the die's rails, all against board ground."""
+    waves, time, outp, outn, period, result, start, stop = prbs_run(folder, "package.raw")
+    vdd, vss = vector(waves, "v(vdd)"), vector(waves, "v(vss)")
+    return {
+        "eye_mv": result.height * 1e3,
+        "vcm_ripple_mv": eye.ripple(time, (outp + outn) / 2, start, stop) * 1e3,
+        "bit_errors": result.errors,
+        "vdd_pp_mv": eye.ripple(time, vdd, start, stop) * 1e3,
+        "vss_pp_mv": eye.ripple(time, vss, start, stop) * 1e3,
+        "die_supply_pp_mv": eye.ripple(time, vdd - vss, start, stop) * 1e3,
+        # for comparison only: the raw ripple above is the one judged
+        "vcm_ripple_1g_mv": eye.ripple(*lowpass(time, (outp + outn) / 2, 1e9), start, stop) * 1e3,
     }
 
 
@@ -155,6 +190,7 @@ def change_figures(folder):
 # each group is decided on its own, so a failed group still lets the others print
 BENCHES = {
     "prbs": (prbs_figures, switching_figures),
+    "package": (package_figures,),
     "enable": (enable_figures,),
     "recovery": (recovery_figures,),
     "dc": (dc_figures, change_figures),

@@ -195,6 +195,22 @@ def test_deck_expansion_places_the_cells():
     assert lines[-2:] == [".param vdd=1.71", ".end"]
 
 
+def test_deck_expansion_with_the_extracted_macro(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt lvds_tx VDD VSS EN DATA VREF IBIAS OUTP OUTN\n.ends\n")
+    text = model_bench.expand(model_bench.BENCH / "dc.sp", "/h.spice", str(netlist), "1.8")
+    assert ".subckt lvds_tx" not in text
+    assert "etop rtop 0 xdut.xbridge_top 0 1" in text
+    assert "xdut.xbridge.top" not in text and "v(xdut.vctrl)" in text
+
+
+def test_deck_expansion_keeps_the_block_probes_without_the_macro(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt lvds_bridge VDD VSS\n.ends\n")
+    text = model_bench.expand(model_bench.BENCH / "dc.sp", "/h.spice", str(netlist), "1.8")
+    assert ".subckt lvds_tx" in text and "xdut.xbridge.top" in text
+
+
 def test_deck_with_an_unknown_include_fails(tmp_path, monkeypatch):
     deck = model_bench.BENCH.resolve() / "prbs.sp"
     odd = tmp_path / "odd.sp"

@@ -47,7 +47,9 @@ def test_only_marked_wire_loads_are_ideal(path):
         first = card[0].lower()
         if card.startswith("."):
             continue
-        assert first in "xc", f"{path.name}: ideal element {card.split()[0]} in a block"
+        # the kit's metal resistors are models, not subcircuits, so they are R cards
+        kit_resistor = first == "r" and re.search(r"\ssky130_fd_pr__res_generic_m\w*\s", card + " ")
+        assert first in "xc" or kit_resistor, f"{path.name}: ideal element {card.split()[0]} in a block"
         if first == "c":
             assert "estimated wire load" in comment, f"{path.name}: {card.split()[0]} is not marked as an estimated wire load"
 
