@@ -16,9 +16,10 @@ tables:
 sizing: tables
 	cd sizing && $(PYTHON) bridge.py && $(PYTHON) ota.py && $(PYTHON) limit.py && $(PYTHON) predriver.py
 
-# one magic script a drawn block, run in build/layout, where it writes BLOCK.gds
+# one magic script a drawn block, run in build/layout, where it writes BLOCK.gds;
+# lvds_tx places the others from their GDS files, so it comes last
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
+BLOCKS := $(filter-out lvds_tx,$(basename $(notdir $(wildcard layout/*.tcl)))) lvds_tx
 layout:
 	@mkdir -p build/layout; status=0; for block in $(BLOCKS); do \
 	  rm -f build/layout/$$block.gds; \

@@ -14,6 +14,7 @@ from . import eye, prbs, raw, switching
 
 SETTLE_BAND = 25e-3
 BRIDGE_LOG = Path("build/layout/lvds_bridge.log")
+MACRO_LOG = Path("build/layout/lvds_tx.log")
 
 
 def logged(folder, name):
@@ -53,12 +54,14 @@ def layout_drops(path):
     return drops
 
 
-def top_source_margin(margins, drops):
-    """Saturation margin of the top source in its worse data state, less the drawn VDD and TOP drops."""
-    missing = [net for net in ("VDD", "TOP") if net not in drops]
+def top_source_margin(margins, bridge, macro):
+    """Saturation margin of the top source in its worse data state, less the drawn drops from the
+    macro's VDD pin to the top source's drain: the macro's VDD strap and the bridge's VDD and TOP."""
+    path = [(bridge, "VDD", "bridge"), (bridge, "TOP", "bridge"), (macro, "VDD", "macro")]
+    missing = [f"{net} ({block})" for drops, net, block in path if net not in drops]
     if missing:
-        raise eye.MeasureError(f"the layout log gives no drop of {', '.join(missing)}")
-    return min(margins) - drops["VDD"] - drops["TOP"]
+        raise eye.MeasureError(f"the layout logs give no drop of {', '.join(missing)}")
+    return min(margins) - sum(drops[net] for drops, net, _ in path)
 
 
 def vector(waves, name):
@@ -177,7 +180,7 @@ def state_change(values, name):
 
 def dc_figures(folder):
     margins = logged_all(folder, "mpt_sat_margin_mv")
-    return {"mpt_sat_net_margin_mv": top_source_margin(margins, layout_drops(BRIDGE_LOG))}
+    return {"mpt_sat_net_margin_mv": top_source_margin(margins, layout_drops(BRIDGE_LOG), layout_drops(MACRO_LOG))}
 
 
 def change_figures(folder):

@@ -11,14 +11,15 @@ def test_drops_read_from_the_layout_log():
     assert drops == {"VDD": 0.62, "TOP": 1.24, "OUTP": 1.25}
 
 
-def test_margin_takes_the_worse_state_less_both_drops():
-    drops = {"VDD": 0.62, "TOP": 1.24}
-    assert post.top_source_margin([80.0, 77.0], drops) == pytest.approx(77.0 - 1.86)
-    assert post.top_source_margin([77.0, 80.0], drops) == pytest.approx(77.0 - 1.86)
+def test_margin_takes_the_worse_state_less_every_drop():
+    bridge, macro = {"VDD": 0.62, "TOP": 1.24}, {"VDD": 2.46, "VSS": 2.32}
+    assert post.top_source_margin([80.0, 77.0], bridge, macro) == pytest.approx(77.0 - 4.32)
+    assert post.top_source_margin([77.0, 80.0], bridge, macro) == pytest.approx(77.0 - 4.32)
 
 
 def test_a_drop_ten_times_larger_is_seen():
-    assert post.top_source_margin([77.0], {"VDD": 6.2, "TOP": 12.4}) == pytest.approx(58.4)
+    assert post.top_source_margin([77.0], {"VDD": 6.2, "TOP": 12.4}, {"VDD": 0.0}) == pytest.approx(58.4)
+    assert post.top_source_margin([77.0], {"VDD": 0.0, "TOP": 0.0}, {"VDD": 24.6}) == pytest.approx(52.4)
 
 
 def test_missing_log_fails(tmp_path):
@@ -35,7 +36,9 @@ def test_garbled_drop_line_fails(tmp_path):
 
 def test_missing_net_fails():
     with pytest.raises(eye.MeasureError):
-        post.top_source_margin([80.0], {"VDD": 0.62})
+        post.top_source_margin([80.0], {"VDD": 0.62}, {"VDD": 2.46})
+    with pytest.raises(eye.MeasureError):
+        post.top_source_margin([80.0], {"VDD": 0.62, "TOP": 1.24}, {"VSS": 2.32})
 
 
 def test_margins_must_be_logged(tmp_path):
