@@ -378,6 +378,73 @@ Wells of the limit's pfets
    The replica's n-well sat 0.9 um from the OTA pull-up's well (nwell.2a and hvi.5). One n-well
    rectangle now covers the replica, the ILIM pfets and the gap up to the pull-up's well.
 
+Macro and package
+-----------------
+
+Placement of the OTA
+   The first floorplan put the OTA and its Miller capacitors on the bridge's axis above the top
+   source, so that both Miller wires were straight and equal by symmetry. That column made the
+   macro 33,000 to 38,000 um2 against the 30,000 um2 row. The OTA is now turned by 90 degrees
+   beside the top-source rows, and the two Miller wires are drawn to the same length (87.1 um
+   of 1.6 um metal5 each) by a detour on the shorter one.
+
+VCTRL beside the Miller plates
+   VCTRL first dropped to metal3 in the 2 um gap between the OTA's two MIM plates, within
+   1.34 um of them (capm.11). The drop now sits 1.54 um into the wiring channel, and the left
+   VDD strap was narrowed by 0.6 um to make room.
+
+Metal rules of the macro's wiring
+   Stacked via landings of 0.38 to 0.46 um on metal3 were under its minimum area (met3.6) and
+   are now 0.52 um squares. The OTA's VDD via sat 0.28 um from the ENBUF band (met3.2), so the
+   VDD link moved to the OTA's edge. lvds_bias's metal2 abutting the bridge's rail formed a
+   3.5 um wide strip with the wide-metal spacing of met2.3a to its neighbours, so the bias now
+   sits 0.3 um lower and joins the tail source bus on metal3 alone.
+
+Via2 under the decoupling's MIM plates
+   The first decoupling stacked its VSS vias under the MIM plates, and the kit forbids via2
+   under a plate (2,960 capm.8 errors). The MID and VSS metal2 straps now interleave over the
+   MOS rows, and VSS rises to metal3 only between the plate rows and under the VSS strap. The
+   MID metal3 island that joins the damping resistor to the plates first sat 0.35 um from the
+   plates' metal3 (capm.2b, capm.11, met3 wide spacing) and was moved clear.
+
+Damping resistor of poly
+   A wide res_generic_po for the 3 ohm damping would have carried about 145 ohm per contact,
+   which the extracted netlist does not hold, so the bench would have shown a damping that
+   silicon does not have. The damping is 24 squares of met2, 4.2 um wide, as
+   sky130_fd_pr__res_generic_m2.
+
+Package ripple with the pads on the die's ground
+   With the package in series with VDD and VSS, the VCM ripple at the load missed 80 mV at tt,
+   ss_cold and ss_hot (81.7, 95.9 and 94.4 mV with the decoupling from its schematic), while
+   VDD - VSS on the die moved only 39 to 65 mV. The die's VDD and VSS ring together against the
+   board near 5 GHz, by about 70 mV after each output edge, and the outputs follow through the
+   pads on the die's ground. A capacitor between VDD and VSS carries no current in that mode.
+   Damping of 1.5 and 6 ohm, twice the capacitance, and an ideal 1 nF left the ripple at
+   94.7 to 99.3 mV at ss_cold (three attempt records cited by the pending row). Below 1 GHz the
+   ripple is 13.6 to 20.5 mV. The row stays pending with its best figure.
+
+A and B detour as the macro's fault
+   A detour of B alone was the first planted fault considered for the macro's wiring. In a
+   capacitance-only extraction a detour adds only load: the macro's 73 um of A and B wiring moved
+   the gate edges by 0.9 ps and the skew by under 0.05 ps, and taking the skew past 10 ps would
+   need about 50 fF, some 600 um of metal2 on B alone. The planted fault is instead a sign slip
+   that sends the OUTN Miller wire into the OUTP strap (``miller_wire_wrong_output``).
+
+Faults that merge nets in the macro
+   With the Miller slip planted, the dc bench of the whole-circuit configuration stopped on an
+   operating-point error, because a short in the drawn macro loses the names of the leaves'
+   inner nets (xbias_pgate, xbridge_top) that the bench probes. The macro's own configuration
+   therefore carries the fault, judged by its VCM row on a bench that probes only the outputs
+   (1.024 and 1.364 V at tt on a patched copy against 1.125 to 1.275 V).
+
+Top-level schematic fault
+   The fault that swaps the OTA's inputs in netlist/lvds_tx.spice was caught by vcm_static while
+   the benches simulated the schematic top level. Once the extracted macro stands for it, that
+   patch changes nothing that is simulated. Swapping the OTA's VCMS and VREF labels in its layout
+   instead shorted VDD to VREF through the macro's wiring, and swapping its gate vias left the
+   gates open, because the pair's gate pads lie on one side only. The fault now runs in the
+   macro's configuration, where LVS finds the patched schematic unlike the drawn macro.
+
 Model
 -----
 

@@ -51,17 +51,38 @@ set resistor_high 99.6
 set resistor_left 5.0
 set resistor_right 106.5
 
-# mos rows: fingers of 7.6/2 um in rows that share their guard rings
-set wf 7.6
+# Mos rows: two rows of 8 devices of 5 fingers 44/2 um (one of 6) that share their guard
+# rings, so that no n-diffusion lies more than 15 um from a p-tap (LU.2). The ring's mcon
+# rows cover 95 % of its top and bottom, because at full cover those of two neighbours
+# meet at the shared corner closer than mcon.2 allows.
+set wf 44
 set l 2
-set nf 47
-set rows 10
+set counts {5 5 5 5 6 5 5 5}
+set rows 2
+set stripe_vias 11
 set pitch [expr {$l + 0.29}]
 set row_pitch [expr {$wf + 1.57}]
-set xc [expr {$width / 2}]
 set y0 [expr {0.2 + $wf / 2 + 0.995}]
 set rail [expr {$wf / 2 + 0.275}]
 set ring [expr {$wf / 2 + 0.785}]
+set span [expr {[tcl::mathop::+ {*}$counts] * $pitch + [llength $counts] * 1.14}]
+set edge [expr {($width - $span) / 2}]
+set units {}
+set joints {}
+set gates {}
+set stripes {}
+foreach nf $counts {
+    set xu [expr {$edge + ($nf * $pitch + 1.14) / 2}]
+    lappend units $nf $xu
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [expr {$xu + ($i - ($nf - 1) / 2.0) * $pitch}]
+    }
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend stripes [expr {$xu + ($j - $nf / 2.0) * $pitch}]
+    }
+    set edge [expr {$edge + $nf * $pitch + 1.14}]
+    lappend joints $edge
+}
 
 # mim plates, 4 columns of 3, above the rows
 set mw 25.1
@@ -76,37 +97,44 @@ set mim_low 4.75
 # between plate rows and under the VSS strap, and MID only in the bar above the plates.
 for {set k 0} {$k < $rows} {incr k} {
     set y [expr {$y0 + $k * $row_pitch}]
-    place sky130_fd_pr__nfet_01v8 $xc $y w $wf l $l nf $nf viagt 100 viagb 100
-    for {set j 0} {$j <= $nf} {incr j} {
-        set x [expr {$xc + ($j - $nf / 2.0) * $pitch}]
-        via $x $y
+    foreach {nf xu} $units {
+        place sky130_fd_pr__nfet_01v8 $xu $y w $wf l $l nf $nf viagt 95 viagb 95
+        foreach side {-1 1} {
+            set yr [expr {$y + $side * $rail}]
+            rect m1 [expr {$xu - $nf / 2.0 * $pitch + 0.145}] [expr {$yr - 0.13}] [expr {$xu + $nf / 2.0 * $pitch - 0.145}] [expr {$yr + 0.13}]
+        }
+    }
+    foreach x $stripes {
+        for {set t 0} {$t < $stripe_vias} {incr t} {
+            via $x [expr {$y + ($t - ($stripe_vias - 1) / 2.0) * ($wf - 2.0) / ($stripe_vias - 1)}]
+        }
         via $x [expr {$y - $ring}] pad
         via $x [expr {$y + $ring}] pad
     }
-    foreach side {-1 1} {
-        set yr [expr {$y + $side * $rail}]
-        rect m1 [expr {$xc - $nf / 2.0 * $pitch + 0.145}] [expr {$yr - 0.13}] [expr {$xc + $nf / 2.0 * $pitch - 0.145}] [expr {$yr + 0.13}]
-        for {set i 0} {$i < $nf} {incr i} {
-            via [expr {$xc + ($i - ($nf - 1) / 2.0) * $pitch}] $yr pad
-        }
+    foreach x $gates {
+        via $x [expr {$y - $rail}] pad
+        via $x [expr {$y + $rail}] pad
     }
 }
 set top_ring [expr {$y0 + ($rows - 1) * $row_pitch + $ring}]
-for {set i 0} {$i < $nf} {incr i} {
-    set x [expr {$xc + ($i - ($nf - 1) / 2.0) * $pitch}]
+foreach x $gates {
     rect m2 [expr {$x - 0.5}] [expr {$y0 - $rail - 0.13}] [expr {$x + 0.5}] $bus_high
 }
 set gaps [list [expr {($strap - 0.3) / 2}]]
 for {set r 1} {$r < 3} {incr r} {
     lappend gaps [expr {$mim_low + $r * ($ml + $row_gap) - $row_gap / 2}]
 }
-for {set j 0} {$j <= $nf} {incr j} {
-    set x [expr {$xc + ($j - $nf / 2.0) * $pitch}]
+foreach x $stripes {
     rect m2 [expr {$x - 0.5}] 0.3 [expr {$x + 0.5}] [expr {$top_ring + 0.18}]
     foreach gap $gaps {
         box values [grid [expr {$x - 0.14}]]um [grid [expr {$gap - 0.3}]]um [grid [expr {$x + 0.14}]]um [grid [expr {$gap + 0.3}]]um
         sky130::via2_draw
     }
+}
+
+# the outer stripes of neighbouring devices share one strap across their ring
+foreach x [lrange $joints 0 end-1] {
+    rect m2 [expr {$x - 1.07}] 0.3 [expr {$x + 1.07}] [expr {$top_ring + 0.18}]
 }
 rect m3 0.3 0.3 [expr {$width - 0.3}] [expr {$mim_low + 3 * $ml + 2 * $row_gap + 0.2}]
 

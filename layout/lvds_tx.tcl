@@ -1,13 +1,7 @@
-set leaves {lvds_bias lvds_bridge lvds_divider lvds_ota lvds_predriver}
-if {[file exists lvds_decap.gds]} {
-    lappend leaves lvds_decap
-}
+set leaves {lvds_bias lvds_bridge lvds_decap lvds_divider lvds_ota lvds_predriver}
 foreach leaf $leaves {
     gds read $leaf.gds
 }
-
-# outline of the decoupling while its cell is still missing, um
-set decap_size {110 100}
 
 proc grid {v} {
     return [format %.3f [expr {round($v / 0.005) * 0.005}]]
@@ -112,14 +106,10 @@ foreach {leaf nets} {
     lvds_predriver {VDD VSS DATA ENBUF A B}
     lvds_divider {OUTP OUTN VCMS VSS}
     lvds_ota {VDD VSS VCMS VREF VCTRL OUTP OUTN VBO ENBUF ILIM}
+    lvds_decap {VDD VSS}
 } {
     foreach net $nets {
         set pins($leaf,$net) [leaf_pin $leaf $net]
-    }
-}
-if {"lvds_decap" in $leaves} {
-    foreach net {VDD VSS} {
-        set pins(lvds_decap,$net) [leaf_pin lvds_decap $net]
     }
 }
 
@@ -168,12 +158,10 @@ lassign $ota_box ota_left ota_bottom ota_right ota_top
 
 # decoupling below the OTA, the band between them carries the OTA's wires
 set decap_top [expr {$ota_bottom - 3.8}]
-if {"lvds_decap" in $leaves} {
-    lassign $outline(lvds_decap) dc_x1 dc_y1 dc_x2 dc_y2
-    set place(xdecap) [list 0 [list [expr {$left - $dc_x2}] [expr {$decap_top - $dc_y2}]]]
-    set decap_size [list [expr {$dc_x2 - $dc_x1}] [expr {$dc_y2 - $dc_y1}]]
-}
-lassign $decap_size decap_width decap_height
+lassign $outline(lvds_decap) dc_x1 dc_y1 dc_x2 dc_y2
+set place(xdecap) [list 0 [list [expr {$left - $dc_x2}] [expr {$decap_top - $dc_y2}]]]
+set decap_width [expr {$dc_x2 - $dc_x1}]
+set decap_height [expr {$dc_y2 - $dc_y1}]
 set bottom [expr {min($predriver_bottom - 1.5, $decap_top - $decap_height)}]
 set top [expr {$bridge_y2 + 2.4}]
 set west [expr {$left - $decap_width}]
@@ -567,17 +555,15 @@ foreach y1 [list $bottom [expr {$top - 1.0}]] {
 }
 
 # decoupling: VDD strap on metal4 into the channel's VDD strap, VSS strap up to the metal5 rail
-if {[info exists place(xdecap)]} {
-    set decap_vdd [at xdecap VDD]
-    rect m4 [lindex $decap_vdd 2] [lindex $decap_vdd 1] [expr {-$vdd_in - 0.2}] [lindex $decap_vdd 3]
-    set decap_vss [at xdecap VSS]
-    set y1 [expr {max([lindex $decap_vss 1], $bottom) + 0.2}]
-    set y2 [expr {min([lindex $decap_vss 3], $vss5_top) - 0.5}]
-    if {$y2 - $y1 < 1.18} {
-        error "the decoupling's VSS strap misses the metal5 rail"
-    }
-    via via4 [expr {[lindex $decap_vss 0] + 1.0}] $y1 [expr {[lindex $decap_vss 2] - 1.0}] $y2
+set decap_vdd [at xdecap VDD]
+rect m4 [lindex $decap_vdd 2] [lindex $decap_vdd 1] [expr {-$vdd_in - 0.2}] [lindex $decap_vdd 3]
+set decap_vss [at xdecap VSS]
+set y1 [expr {max([lindex $decap_vss 1], $bottom) + 0.2}]
+set y2 [expr {min([lindex $decap_vss 3], $vss5_top) - 0.5}]
+if {$y2 - $y1 < 1.18} {
+    error "the decoupling's VSS strap misses the metal5 rail"
 }
+via via4 [expr {[lindex $decap_vss 0] + 1.0}] $y1 [expr {[lindex $decap_vss 2] - 1.0}] $y2
 
 # Drop at the full output current from the drawn geometry, with the sheet and cut values of
 # the kit's Magic extraction rules. Each supply side is taken to carry half the current, as
@@ -635,6 +621,13 @@ set width [expr {$right - $west}]
 set height [expr {$top - $bottom}]
 property FIXED_BBOX "0 0 [expr {round($width * $unit)}] [expr {round($height * $unit)}]"
 puts [format "outline %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
+
+# pin directions and uses for the LEF
+foreach {net class use} {VDD inout power VSS inout ground EN input signal DATA input signal
+        VREF input analog IBIAS input analog OUTP output signal OUTN output signal} {
+    port $net class $class
+    port $net use $use
+}
 
 gds write lvds_tx
 lef write lvds_tx -hide
