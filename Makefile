@@ -35,7 +35,8 @@ sim: setup layout
 	signoff sim signoff/lvds_tx.toml prbs --corner tt --out build/sim
 
 layout-plot: layout
-	$(PYTHON) -m lvds_tx.layout_plot doc/layout.png $(foreach block,$(BLOCKS),build/layout/$(block).gds)
+	$(PYTHON) -m lvds_tx.layout_plot doc/layout.png $(foreach block,$(filter-out lvds_tx,$(BLOCKS)),build/layout/$(block).gds)
+	$(PYTHON) -m lvds_tx.layout_plot doc/macro.png build/layout/lvds_tx.gds
 
 # tables and curves of doc/datasheet.rst, from the signoff run of make test and two dc sweeps at tt
 datasheet: setup layout-plot

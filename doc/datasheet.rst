@@ -10,8 +10,8 @@ on each side. A predriver with a weak cross-coupled latch makes the two switch-g
 cross in the middle of the window in which all four switches are off, which keeps the
 common-mode step at each data edge small.
 
-Every block is drawn and extracted (capacitance only), and every transistor figure of the
-characteristics and curves is from the extracted layouts.
+lvds_tx is delivered as one drawn macro with its own decoupling, and every transistor figure of
+the characteristics and curves is from the extracted macro (capacitance only).
 
 Block diagram
 -------------
@@ -36,6 +36,8 @@ lvds_ota        five-transistor NMOS-input amplifier, drives VCTRL, Miller-compe
                 cap_mim_m3_1 halves from OUTP and OUTN, with the top-current limit
 lvds_bias       50 µA reference unit of the tail, cascode and OTA bias, the limit's 20 µA
                 reference and the enable buffer
+lvds_decap      76 to 80 pF of MOS and MIM capacitance between VDD and VSS through 3 Ω of
+                met2
 =============== ===========================================================================
 
 Pins
@@ -83,9 +85,9 @@ The tables above are written by ``make datasheet`` from the signoff run of
 clone. Min and max are over the five corners, and for the mismatch row also over its 30
 fixed-seed samples at each corner. Typ is the tt value, the mean where a bench prints one value
 for each data state. Each row names its bench. The source is extracted where the transistors
-of all five drawn blocks were simulated from their extracted layouts, and model where the
-figure comes from the model of errors and noise, whose parameters are themselves taken from
-extracted block runs at the same corner. The common-mode step at one edge misses its 15 mV
+of the drawn macro were simulated from its extraction, and model where the figure comes from
+the model of errors and noise, whose parameters are themselves taken from extracted block runs
+at the same corner. The common-mode step at one edge misses its 15 mV
 design target at every corner. The three attempts to meet it are recorded in the design notes
 and in the attempt records that the row cites. The transition time at 1.5 Gb/s misses its 200 ps
 stretch target at every corner, because the 100 Ω termination across 3 pF a side alone takes
@@ -125,7 +127,7 @@ Curves
 
 .. figure:: layout.png
 
-   The five drawn blocks (``make layout-plot``).
+   The six drawn blocks of the macro (``make layout-plot``).
 
 Model of errors and noise
 -------------------------
@@ -204,9 +206,12 @@ dc bench read 160 mV of vdiff and the model's PRBS15 eye fell from 677 to 310 mV
 model stayed within 1.9 mV of the transistors.
 
 Run time. ``make model-time`` runs the model bench alone at tt and prints the time of the
-transistor PRBS7 run against the model's PRBS15, both from that one run. On this revision the
-transistor PRBS7 (147 bits with its lead-in, extracted) took 79.4 s in ngspice and the model's
-PRBS15 (32787 bits) took 3.48 s, a ratio of 23 for 223 times as many bits.
+transistor PRBS7 run against the model's PRBS15, both from that one run. In the model bench
+of the signoff run at tt on this revision the transistor PRBS7 (147 bits with its lead-in,
+extracted macro) took 101.6 s in ngspice and the model's PRBS15 (32787 bits) took 5.58 s, a
+ratio of 18 for 223 times as many bits. Both ran beside the other benches of the run on
+8 cores.
+``make model-time`` was not rerun on this revision.
 
 Output faults and the disabled state
 ------------------------------------
@@ -227,21 +232,69 @@ signoff run, extracted). That pull-down is most of the 32 µA of disabled supply
 ff_hot. The disabled bench holds each output at
 0 V and at VDD in turn with EN low.
 
+The macro
+---------
+
+.. figure:: macro.png
+
+   The drawn macro, 191.24 × 150.46 µm, pad edge at the top (``make layout-plot``).
+
+The macro is 191.24 × 150.46 µm, 28,797 µm² with its decoupling. Its LEF,
+``build/layout/lvds_tx.lef``, is written by Magic with every pin on metal and the rest of the
+metal as obstruction. Positions are from the lower left corner of the outline.
+
+======== ========= ========= ========== ======================== ==========
+Pin      Edge      Layer     Width (µm) Centre x (µm)            Direction
+======== ========= ========= ========== ======================== ==========
+OUTP     pad (top) met5      4.00       147.64                   output
+OUTN     pad (top) met5      4.00       154.84                   output
+VDD      both      met4      2.56, 3.16 113.46, 189.32           power
+VSS      both      met4      3.16       117.92, 184.56           ground
+EN       core      met2      0.28       115.35                   input
+IBIAS    core      met2      0.28       115.95                   input
+VREF     core      met2      0.28       116.55                   input
+DATA     core      met3      0.50       150.57                   input
+======== ========= ========= ========== ======================== ==========
+
+The drop from the VDD pins to the bridge is 2.98 mV at 3.7 mA, from the bridge's tail source
+bus to the VSS pins 2.32 mV, and from the output bus to the OUTP and OUTN pins 3.18 mV each,
+as the layout script prints them from the drawn geometry. OUTP and OUTN are drawn for the
+short-circuit current as well.
+
+With a wire-bonded package, 1 nH and 0.2 Ω in series with each of VDD and VSS, each pad's
+1 pF on the die's ground and the trace on the board's, PRBS7 at 1 Gb/s with 2 pF of trace
+gives the figures below (package bench of the signoff run, extracted macro). The common mode at
+the load is measured against the board's ground. The die's two rails ring together against the
+board near 5 GHz, and the outputs follow them through the pads, which the decoupling between
+VDD and VSS cannot damp. Below 1 GHz the ripple is 13.6 to 20.6 mV, printed beside the judged row for comparison.
+
+========== ============ ========== ========== ====== ============== ==================
+Corner     VCM ripple   Below 1    Eye        Bit    VDD − VSS      VDD, VSS against
+           (mV p-p)     GHz (mV)   (mV)       errors on die (mV)    the board (mV)
+========== ============ ========== ========== ====== ============== ==================
+tt         82.7         17.7       680.8      0      45.7           158.8, 173.5
+ss_cold    98.2         13.6       684.0      0      37.9           185.9, 180.4
+ss_hot     93.6         16.2       682.1      0      42.1           183.2, 192.2
+ff_hot     52.7         18.3       679.3      0      63.9           97.1, 127.0
+ff_hot_low 76.4         20.6       681.2      0      47.6           151.5, 169.4
+Row        at most 80              at least   0      at most 100
+                                   400
+========== ============ ========== ========== ====== ============== ==================
+
+The ripple row misses at tt, ss_cold and ss_hot and is listed as unmet with its figure. More
+damping, twice the decoupling and an ideal 1 nF were tried at ss_cold and left 94.7 to
+99.3 mV, in three recorded attempts with lvds_decap from its schematic.
+
 Integration
 -----------
-
-The ground of lvds_bias must be taken from the tail source bus of lvds_bridge, not from a
-separate VSS strap. The tail copies the reference unit in lvds_bias, so each millivolt of
-ground offset between the two moves the output current by about 1 %. In the dc bench at tt on
-the schematic netlists, a 1 mV offset in series with the ground of lvds_bias moved vdiff from
-349.31 to 352.49 mV. The VSS bus of lvds_bias lies along the edge of the cell that is to face
-the bridge's tail.
 
 VREF must come from a source of 50 Ω or less, since the divider's common mode is compared with
 it directly. IBIAS must be a 50 µA current into the pin from a source to VDD. The outputs are
 designed for a 100 Ω differential termination and 1 pF of pad plus 0 to 5 pF of trace on each
 side. The loop's phase margin is judged at 0 and at 5 pF.
 
-The output-current nets of the bridge (VDD, TOP, OUTP, OUTN, BOT, TAIL and VSS) are drawn for
-under 10 mV of drop at 3.7 mA and fed from both ends. The supply and ground straps of the
-integration must carry 3.7 mA with the same care, because extraction gives capacitance only.
+The supply and ground straps that feed the macro's pins must carry 3.7 mA with the same care as
+the macro's own, because extraction gives capacitance only. Inside the macro lvds_bias takes its
+ground from the bridge's tail source bus, since the tail copies its reference unit and each
+millivolt of ground offset between the two would move the output current by about 1 %. An
+xschem symbol of the macro is ``xschem/lvds_tx.sym``.

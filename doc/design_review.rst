@@ -6,7 +6,11 @@ first circuit was reviewed again before layout, by working concrete cases throug
 worst corner. Each row below gives the failing case, its severity, the fix or the reason for
 none, and the run that covers it. Unless a row says otherwise, the results are from
 ``signoff run signoff/lvds_tx.toml`` on this revision at the five corners (tt, ss_cold,
-ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extracted layouts.
+ss_hot, ff_hot and ff_hot_low), with the whole circuit simulated from the extracted macro. Rows
+R19 to R22 were closed on the five separately extracted blocks before the macro was drawn, and
+their figures were taken again from the macro's run. The receiver's faults (R23 to R28) and
+those of the low-swing mode (R29, R31 to R36) have no circuit yet and stand in the pending
+list.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +27,7 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
        per edge. At ss_cold VCTRL is kicked below the OTA's range.
      - serious
      - Cc is two equal cap_mim_m3_1 halves (0.7 pF each) from VCTRL to OUTP and to OUTN.
-     - prbs ``vcm_ripple``: 25.1 to 29.8 mV over the five corners. kick ``vctrl_kick``: 6.2 to 8.2 mV at one data edge. stab with 0 and 5 pF:
+     - prbs ``vcm_ripple``: 25.3 to 29.8 mV over the five corners. kick ``vctrl_kick``: 6.3 to 8.2 mV at one data edge. stab with 0 and 5 pF:
        72.0 degrees or more (ff_hot, 5 pF).
    * - R2
      - MPT in triode. At ss_cold its output conductance turns each TOP fall into extra top
@@ -39,7 +43,7 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
        either the saturation margin when hot or the VCTRL range at ff_hot, never both (design
        notes).
      - dc ``vctrl_range_high`` 125.4 mV (ff_hot), ``vctrl_range_low`` 450.4 mV (ss_cold). ``vcm_static``
-       1.1985 to 1.1997 V, ``vcm_static_mismatch`` 1.1912 to 1.2048 V.
+       1.1985 to 1.1997 V, ``vcm_static_mismatch`` 1.1900 to 1.2081 V.
    * - R4
      - The VCTRL pull-up gated by ENB conducts while enabled and holds VCTRL at VDD, and
        VCTRL floats while disabled.
@@ -55,14 +59,14 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
        250/0.15 µm (R13). The final predriver stages are sized for the switch gates and
        the drawn wiring.
      - dc ``bot_headroom`` 0.717 V and ``tail_saturation`` 130.9 mV at ss_cold. ``supply_power``
-       8.25 mW at tt. Crossing bench: switch-gate edges of 49.7 to 89.2 ps over the five corners, 20 to 80 %.
+       8.27 mW at tt. Crossing bench: switch-gate edges of 50.3 to 90.5 ps over the five corners, 20 to 80 %.
    * - R6
      - The NMOS switch is no cascode at tt and ff_hot. BOT exceeds the low output level, so MN
        is in triode and BOT exchanges about 0.1 pC with the outputs at each edge.
      - minor
      - Accepted and budgeted. The step runs of R13 showed the NMOS side to carry about a fifth
        of the PMOS switches' channel charge.
-     - prbs ``vcm_ripple`` at ff_hot: 26.9 mV against 80 mV.
+     - prbs ``vcm_ripple`` at ff_hot: 26.8 mV against 80 mV.
    * - R7
      - A fixed crossing target of 0.65 VDD leaves a 20 to 40 mV step at ss_cold, because the
        equal dead-time point moves with the corner.
@@ -70,27 +74,27 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
      - The crossing is set by the stage before the final inverters and the latch. The target of
        each corner is taken from replica switch fingers biased at the probed TOP, BOT and
        outputs (R14).
-     - crossing ``crossing_rising_data`` −0.043 to −0.017 VDD, ``crossing_falling_data`` −0.044 to −0.001 VDD, against ±0.05 VDD at the five corners.
+     - crossing ``crossing_rising_data`` −0.042 to −0.017 VDD, ``crossing_falling_data`` −0.043 to −0.001 VDD, against ±0.05 VDD at the five corners.
    * - R8
      - The A and B paths differ by one inversion, so the skew moves in opposite directions for
        rising and falling data.
      - minor
      - A transmission gate that is always on stands in for the missing inversion.
-     - crossing ``skew_rising_data`` −8.7 to −3.1 ps, ``skew_falling_data`` 0.3 to 7.8 ps, at the equal
+     - crossing ``skew_rising_data`` −8.8 to −3.1 ps, ``skew_falling_data`` 0.2 to 7.8 ps, at the equal
        dead-time level.
    * - R9
      - Power counted at twice the real switching rate, with too small a gate load.
      - minor
      - Recomputed with the real gate load.
-     - prbs ``supply_power`` 8.25 mW at tt.
+     - prbs ``supply_power`` 8.27 mW at tt.
    * - R10
      - Rows that the specification sets on extracted layouts can pass on the hand-written
        schematics. A layout that adds unequal capacitance to A and B would raise the ripple
        while LVS still matches and prbs still simulates the schematic.
      - serious
-     - The whole-circuit benches run on all five extracted blocks. The drawn blocks'
-       schematics hold no estimated wire loads.
-     - Every row above and below comes from the extracted blocks. The predriver's drawn wiring
+     - The whole-circuit benches run on the extracted macro, and the stab bench on the
+       extracted blocks. The drawn blocks' schematics hold no estimated wire loads.
+     - Every row above and below comes from the extracted macro or blocks. The predriver's drawn wiring
        moved the crossing, as the design notes record.
    * - R11
      - The top source was sized cold, but its headroom is worst at ss, 1.71 V and 105 C,
@@ -115,16 +119,16 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
      - Found by runs to be the channel charge of the PMOS switches (design notes). MP went from
        500 to 250 µm and MPT from 2000 to 2800 µm to keep its margin. Own rows
        ``vcm_step_rising_data`` and ``vcm_step_falling_data`` at every corner.
-     - kick: 18.2 to 24.0 mV (rising) and 16.7 to 24.5 mV (falling) against 15 mV, unmet after three recorded
+     - kick: 17.9 to 23.8 mV (rising) and 16.4 to 24.1 mV (falling) against 15 mV, unmet after three recorded
        attempts and listed in the pending list. The PRBS7 ripple at ff_hot_low fell from
-       54.1 mV on the first circuit to 29.6 mV.
+       54.1 mV on the first circuit to 29.7 mV.
    * - R14
      - The dc and crossing benches read device parameters of drawn blocks, which extraction
        renumbers.
      - serious
      - dc and crossing take headroom and thresholds from net voltages and from replica kit
        devices in the bench, one finger of each probed device biased by copies of its nets.
-     - Every locked and own row prints a figure on the extracted blocks at every corner in
+     - Every locked and own row prints a figure on the extracted macro at every corner in
        this run. On the schematic at tt the replica switch fingers give the same crossing
        target as the bridge's own devices (within 0.0005 VDD at every corner).
    * - R15
@@ -132,12 +136,11 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
        source's margin while every extracted row still passes.
      - serious
      - The output-current nets of the bridge are drawn for under 10 mV at 3.7 mA, fed from
-       both ends, and ``make layout`` prints each drop from the drawn geometry. The ground
-       of lvds_bias must come from the bridge's tail source bus (integration rules in the
-       README and the datasheet). lvds_bias is drawn with its VSS bus along the edge that
-       faces that bus.
-     - Printed drops: VDD 0.57, TOP 1.75, OUTP and OUTN 1.25, BOT 1.18, TAIL 0.65 and VSS 0.54 mV. ``mpt_saturation_drawn`` (margin less the VDD and TOP drops):
-       70.8 mV at ss_hot and 69.0 mV at ff_hot_low.
+       both ends, and ``make layout`` prints each drop from the drawn geometry. The macro
+       joins lvds_bias's VSS bus to the bridge's tail source bus along its whole width, and
+       its own straps are drawn and printed in the same way.
+     - Printed drops in the bridge: VDD 0.57, TOP 1.75, OUTP and OUTN 1.25, BOT 1.18, TAIL 0.65 and VSS 0.54 mV. In the macro: VDD 2.98, VSS 2.32, OUTP and OUTN 3.18 mV. ``mpt_saturation_drawn`` (margin less the macro's VDD strap and the bridge's VDD and TOP drops):
+       67.8 mV at ss_hot and 66.0 mV at ff_hot_low.
    * - R16
      - ss 1.71 V 105 C and ff 1.71 V 105 C were not signoff corners.
      - serious
@@ -149,12 +152,12 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
      - minor
      - stab by Tian's method at the same point, with the voltage-injection margin printed
        beside it.
-     - stab at tt with 5 pF: 74.6 degrees by Tian's method against 78.0 degrees by voltage injection alone, so injection alone reads 3.4 degrees high. vref_step at tt (``signoff sim signoff/lvds_tx.toml vref_step --at ctrace=5e-12``, extracted): no overshoot and a 17.8 ns rise, as a loop with 75 degrees of margin should give. Over the five corners the margin is 72.0 to 82.6 degrees.
+     - stab at tt with 5 pF: 74.6 degrees by Tian's method against 78.0 degrees by voltage injection alone, so injection alone reads 3.4 degrees high. vref_step at tt (``signoff sim signoff/lvds_tx.toml vref_step --at ctrace=5e-12``, extracted): no overshoot and a 17.7 ns rise, as a loop with 75 degrees of margin should give. Over the five corners the margin is 72.0 to 82.6 degrees.
    * - R18
      - The kick row ran only at tt and ss_cold.
      - minor
      - kick runs at every corner.
-     - ``vctrl_kick`` 5.8 to 7.8 mV at one data edge.
+     - ``vctrl_kick`` 6.3 to 8.2 mV at one data edge.
    * - R19
      - An output held at 0 V collapses the common mode, the amplifier pulls VCTRL to about
        13 mV and the top source turns fully on: 25 to 56 mA more supply current over the
@@ -187,7 +190,7 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
      - The limit compares the replica's current with a reference current instead of clamping
        a voltage (R19).
      - short ``short_supply_steady``: 0.014 mA peak-to-peak or less over the last 150 ns of
-       each short, so the limit settles without ringing.
+       each short, so the limit settles without ringing (0.013 mA at most in this run).
    * - R22
      - Forcing A and B high in the final stages would make each latch nfet pull against the
        final pfet that holds the other leg high, 1.07 to 1.83 mA a leg while disabled.
@@ -195,6 +198,43 @@ ss_hot, ff_hot and ff_hot_low), with all five blocks simulated from their extrac
      - The forcing is done in the stage before the final inverters (72 µm headers and
        clamps), and the latch nfets share a 6 µm footer that ENBUF turns off.
      - enable ``idle_current``: 32.3 µA or less with the TOP pull-down of R20. crossing on the drawn predriver: crossing
-       error −0.044 to −0.001 VDD and skew −8.66 to 7.82 ps, all met at the five corners.
+       error −0.043 to −0.001 VDD and skew −8.75 to 7.80 ps, all met at the five corners.
        ``make crossings``: met at four of the five points outside them, missed at sf (−0.065
        VDD, −12.4 ps), which the pending list holds.
+   * - R30
+     - The kit's MOS models are quasi-static, so a MOS decoupling capacitor of long fingers
+       simulates with a few ohms of series resistance where silicon gives hundreds, and 40 pF
+       of decoupling leaves 101 to 142 mV on each rail with the package.
+     - serious
+     - lvds_decap: 82 nfet_01v8 fingers of 44/2 µm and twelve cap_mim_m3_1 plates above them,
+       76 to 80 pF in all, in series with 3 Ω of met2 drawn as a kit resistor, so that the
+       extracted netlist carries the damping. Placed in the macro beside the predriver.
+     - ``signoff run signoff/lvds_decap.toml``: 76.0 to 80.2 pF and 2.76 to 3.17 Ω at 100 MHz
+       and 1 GHz on the extracted block, SIGNOFF PASS. package ``package_die_supply``:
+       37.9 to 63.9 mV peak-to-peak of VDD − VSS on the die, against 100 mV, on the extracted
+       macro.
+   * - R37
+     - Inside the extracted macro VCMS is an inner net, so the stab bench cannot inject there,
+       and probes such as v(xdut.xbridge.top) exist only if the subcells keep the schematic's
+       instance names.
+     - minor
+     - The macro places its blocks under the instance names of lvds_tx.spice and labels the
+       top-level inner nets. The stab bench instantiates the extracted blocks with the top
+       level's wiring, and the VREF step on the extracted macro cross-checks the margin.
+     - ``tests/test_probes.py``: every net that a bench probes exists in the netlist that it
+       simulates, the extracted macro included. vref_step ``vref_step_overshoot``: 0.04 % or
+       less with 0 and 5 pF, against 13 %. stab ``loop_phase_margin``: 72.0 to 82.6 degrees.
+   * - R38
+     - With 1 nH and 0.2 Ω on each of VDD and VSS and an ideal 80 pF on the die, the VCM
+       ripple was 77.9 to 85.9 mV, and 91.1 mV at ss_cold with the pads on the die's ground,
+       against 80 mV. The die's VDD and VSS ring together against the board at 5 to 6 GHz.
+     - serious
+     - Damped decoupling (R30), and a package bench with each pad's 1 pF on the die's ground
+       and the trace on the board's, printing the rails beside the ripple. Damping of 1.5 and
+       6 Ω, twice the capacitance and an ideal 1 nF were tried at ss_cold and left the ripple
+       at 94.7 to 99.3 mV, because decoupling between VDD and VSS carries no current in the
+       mode in which the two rails move together.
+     - package, extracted macro: ripple 52.7 (ff_hot), 76.4 (ff_hot_low), 82.7 (tt), 93.6 (ss_hot)
+       and 98.2 mV (ss_cold), 13.6 to 20.6 mV below 1 GHz, eye 679.3 mV or more, no bit errors,
+       VDD − VSS 37.9 to 63.9 mV. The ripple row stands in the pending list with its figure
+       and three attempt records.

@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 from . import corners, eye, model, post, prbs, raw  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low")
-BLOCKS = ("lvds_bias", "lvds_bridge", "lvds_divider", "lvds_ota", "lvds_predriver")
+BLOCKS = ("lvds_bias", "lvds_bridge", "lvds_decap", "lvds_divider", "lvds_ota", "lvds_predriver")
 FIGURE = {"figsize": (7.5, 3.0), "dpi": 100}
 
 # label, row (or row|condition, or (bench, figure) of the model bench), unit, conditions, bench, source
@@ -34,6 +34,8 @@ CHARACTERISTICS = [
     ("Supply power", "supply_power", "mW", "PRBS7, 1 Gb/s", "prbs", "extracted"),
     ("Loop phase margin", "loop_phase_margin|ctrace=0", "deg", "bare pad, worse data state", "stab", "extracted"),
     ("Loop phase margin", "loop_phase_margin|ctrace=5e-12", "deg", "5 pF trace, worse data state", "stab", "extracted"),
+    ("Overshoot after a 10 mV VREF step", "vref_step_overshoot|ctrace=0", "%", "bare pad", "vref_step", "extracted"),
+    ("Overshoot after a 10 mV VREF step", "vref_step_overshoot|ctrace=5e-12", "%", "5 pF trace", "vref_step", "extracted"),
     ("Common-mode settling after EN", "enable_settle", "ns", "to 25 mV, 2 pF trace", "enable", "extracted"),
     ("Supply current, disabled", "idle_current", "µA", "EN low, less IBIAS", "enable", "extracted"),
     ("VDD − VCTRL, disabled", "vctrl_disabled", "mV", "EN low", "enable", "extracted"),
@@ -45,6 +47,9 @@ CHARACTERISTICS = [
     ("Common-mode step at one edge", "vcm_step_falling_data", "mV", "falling DATA, within 15 ns", "kick", "extracted"),
     ("Top-source saturation margin", "mpt_saturation", "mV", "worse data state", "dc", "extracted"),
     ("Tail saturation margin", "tail_saturation", "mV", "smaller of tail and cascode", "dc", "extracted"),
+    ("Common-mode ripple with the package", "package_vcm_ripple", "mV", "1 nH and 0.2 Ω a rail, PRBS7", "package", "extracted"),
+    ("Eye height with the package", "package_eye", "mV", "1 nH and 0.2 Ω a rail, PRBS7", "package", "extracted"),
+    ("VDD − VSS on the die with the package", "package_die_supply", "mV", "peak-to-peak, PRBS7", "package", "extracted"),
     ("Eye height, model", ("model", "model_eye_mv"), "mV", "PRBS7, 1 Gb/s, 2 pF trace", "model", "model"),
     ("Model eye error", ("model", "eye_error_mv"), "mV", "model less transistors, magnitude", "model", "model"),
     ("Common-mode ripple, model", ("model", "model_ripple_mv"), "mV", "PRBS7, 1 Gb/s, 2 pF trace", "model", "model"),
@@ -268,6 +273,13 @@ def areas(run):
         total += area
         rows.append([block, number(area)])
     rows.append(["total of the drawn blocks", number(total)])
+    report = run.parent / "lvds_tx_macro" / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"{report}: no report of the macro's own signoff run")
+    area = json.loads(report.read_text()).get("figures", {}).get("lvds_tx.area_um2")
+    if not isinstance(area, (int, float)):
+        raise DatasheetError(f"{report}: no area of lvds_tx")
+    rows.append(["lvds_tx macro, wiring and pins included", number(area)])
     return table(["Block", "Area (µm²)"], rows)
 
 

@@ -54,7 +54,9 @@ def main(argv):
         print(f"no layout: {', '.join(missing)} (run make layout)", file=sys.stderr)
         return 1
 
-    figure, axes = plt.subplots(1, len(sources), figsize=(3.2 * len(sources), 3.6), dpi=100)
+    # a single cell, such as the macro, gets a larger picture of its own
+    size = (3.2 * len(sources), 3.6) if len(sources) > 1 else (7.0, 6.0)
+    figure, axes = plt.subplots(1, len(sources), figsize=size, dpi=100)
     for axis, path in zip(axes if len(sources) > 1 else [axes], sources):
         name, box, found = shapes(path)
         for layer, _, colour in LAYERS:
