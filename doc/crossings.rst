@@ -7,10 +7,9 @@ corners, fast transistors cold at high supply, and passive corners against the t
 corners. ``make crossings`` runs the whole-circuit benches at those points outside CI, from
 ``bench/crossings.toml``.
 
-All figures below come from ``make crossings`` on this revision, with all five blocks simulated
-from their extracted layouts and 2 pF of trace unless stated. The disabled bench was run again
-alone at each point (``signoff sim bench/crossings.toml disabled --corner POINT``), because its
-first run left the row unjudged for want of ``as_printed``. The figures are the same.
+All figures below come from ``make crossings`` on this revision, with the whole circuit
+simulated from the extracted macro (the loop-gain bench from the extracted blocks) and 2 pF of
+trace unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -30,20 +29,20 @@ first run left the row unjudged for want of ``as_printed``. The figures are the 
    * - static VCM (V)
      - 1.199
      - 1.199
-     - 1.200
+     - 1.199
      - 1.200
      - 1.199
    * - eye height, 1 Gb/s (mV)
-     - 680.6
-     - 680.8
-     - 678.5
-     - 675.2
-     - 680.8
+     - 679.6
+     - 679.9
+     - 677.8
+     - 674.4
+     - 680.0
    * - VCM ripple, 1 Gb/s (mV)
      - 27.8
-     - 27.2
+     - 27.0
      - 34.5
-     - 25.8
+     - 25.6
      - 30.5
    * - bit errors
      - 0
@@ -58,29 +57,29 @@ first run left the row unjudged for want of ``as_printed``. The figures are the 
      - 79.7, 74.9
      - 79.7, 74.3
    * - settling after enable (ns)
-     - 288.5
-     - 205.5
-     - 213.4
-     - 124.6
-     - 294.6
+     - 289.8
+     - 206.7
+     - 214.9
+     - 124.9
+     - 296.3
    * - A and B crossing error, rising and falling DATA (VDD)
-     - **−0.065, −0.061**
-     - 0.025, 0.027
-     - 0.048, 0.024
-     - −0.017, −0.043
-     - −0.044, −0.013
+     - **−0.064, −0.060**
+     - 0.024, 0.027
+     - 0.047, 0.023
+     - −0.016, −0.042
+     - −0.043, −0.013
    * - skew at the equal dead-time level, rising and falling DATA (ps)
-     - **−12.4, 11.6**
-     - 4.6, −5.0
+     - **−12.4, 11.7**
+     - 4.6, −5.1
      - 6.3, −3.1
-     - −3.0, 7.7
-     - −8.9, 2.6
+     - −3.0, 7.6
+     - −9.0, 2.7
    * - common-mode step, rising and falling DATA (mV)
-     - **23.1, 23.3**
-     - **22.8, 23.1**
-     - **18.6, 19.5**
-     - **21.5, 22.6**
-     - **18.0, 16.4**
+     - **22.9, 23.0**
+     - **22.5, 22.8**
+     - **18.5, 19.3**
+     - **21.2, 22.3**
+     - **17.7, 16.1**
    * - supply current added with an output at 0 V (mA)
      - 9.5 to 13.0
      - 9.9 to 14.0
@@ -102,14 +101,14 @@ first run left the row unjudged for want of ``as_printed``. The figures are the 
 
 Bold figures miss their row. The common-mode step misses its 15 mV row here as at the signoff
 corners, for the cause that the design notes record. The A and B crossing misses its ±0.05 VDD
-row at sf (−0.065 and −0.061 VDD), and the skew there its 10 ps row (−12.4 and 11.6 ps). Both
-are listed in the pending list. Over the five points the crossing spans −0.065 to 0.048 VDD,
+row at sf (−0.064 and −0.060 VDD), and the skew there its 10 ps row (−12.4 and 11.7 ps). Both
+are listed in the pending list. Over the five points the crossing spans −0.064 to 0.047 VDD,
 wider than the 0.1 VDD window, so no trim of the predriver's strengths alone fits all of them.
-The predriver's enable headers and the re-trimmed stage before the final inverters brought fs
-and ff, 1.98 V, −40 C into the window, where the previous revision missed them (0.051, 0.052
-and 0.077, 0.051 VDD), and moved sf down from −0.029 and −0.027 VDD.
+On the five blocks extracted apart, before the macro was drawn, the same points gave the same
+misses within 0.001 VDD and 0.1 ps, so the macro's wiring of A and B moves neither.
 
 The top-current limit holds the supply current added with an output at 0 V to 14.5 mA or less
 at every point, against 24 mA. The passive points move vdiff and the common mode by
 under 2 mV, because the only kit resistors and capacitors in the circuit are the divider's
-res_high_po pair and the two Cc halves.
+res_high_po pair, the two Cc halves and the decoupling, and none of them sets a static level
+but the divider's ratio.

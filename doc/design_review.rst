@@ -199,7 +199,7 @@ list.
        clamps), and the latch nfets share a 6 µm footer that ENBUF turns off.
      - enable ``idle_current``: 32.3 µA or less with the TOP pull-down of R20. crossing on the drawn predriver: crossing
        error −0.043 to −0.001 VDD and skew −8.75 to 7.80 ps, all met at the five corners.
-       ``make crossings``: met at four of the five points outside them, missed at sf (−0.065
+       ``make crossings``: met at four of the five points outside them, missed at sf (−0.064
        VDD, −12.4 ps), which the pending list holds.
    * - R30
      - The kit's MOS models are quasi-static, so a MOS decoupling capacitor of long fingers
