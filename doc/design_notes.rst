@@ -407,6 +407,22 @@ Via2 under the decoupling's MIM plates
    MID metal3 island that joins the damping resistor to the plates first sat 0.35 um from the
    plates' metal3 (capm.2b, capm.11, met3 wide spacing) and was moved clear.
 
+Decoupling fingers and simulation time
+   The first decoupling had 470 fingers of 7.6/2 um, and Magic extracts each finger as its own
+   transistor, so the whole circuit went from 588 to 1058 transistors and the transistor PRBS7
+   at tt from about 80 to 198 s (``signoff sim signoff/lvds_tx.toml model --corner tt``). The
+   decoupling is now 82 fingers of 44/2 um, 670 transistors in all, and the same run took 74.5 s
+   (prbs bench). A finger's width adds poly gate resistance, about 88 ohm seen from both ends of
+   a 44 um finger at 48.2 ohm per square, 1.1 ohm for the 82 in parallel (hand estimate, not in
+   the extracted netlist), against the 3 ohm of damping. The channel length stays 2 um.
+
+Latch-up spacing of wide decoupling fingers
+   A first redraw as one 40-finger device a row put the middle of each 44 um finger about 23 um
+   from the guard ring above and below it, over the 15 um of LU.2 (54 Magic errors). Each row is
+   now eight devices of five or six fingers with rings on all four sides. Rings shared between
+   neighbours then put the generator's top and bottom ring contacts 0.18 um apart at the shared
+   corners (ct.2, mcon.2, met1.2), which a 95 % contact cover of the rings removed.
+
 Damping resistor of poly
    A wide res_generic_po for the 3 ohm damping would have carried about 145 ohm per contact,
    which the extracted netlist does not hold, so the bench would have shown a damping that
