@@ -115,7 +115,7 @@ make sim     # the layouts, then PRBS7 at 1 Gb/s at tt on the extracted macro: e
 make test    # the sizing tables, the layouts, the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Debian and Python packages first and then runs `make test`. On a clean clone of this revision with an empty HOME it took 1093 s on 8 cores, of which the whole-circuit configuration's rows took 808 s (the model bench is the longest run) and its two planted faults 65 s.
+`.ci/run` installs the Debian and Python packages first and then runs `make test`. On a clean clone of this revision with an empty HOME it took 1024 s on 8 cores, of which the whole-circuit configuration's rows took 750 s (the model bench is the longest run) and its two planted faults 79 s. An earlier clean-clone run, before the last changes to the documents, took 1093 s and gave the same figures.
 
 Longer runs are make targets outside CI, whose results are recorded in the documents:
 
