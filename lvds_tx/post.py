@@ -82,13 +82,20 @@ def prbs_run(folder, raw_name="prbs.raw"):
     return waves, time, outp, outn, period, result, start, stop
 
 
+def load_figures(time, outp, outn, result, start, stop):
+    """Eye, common-mode ripple and bit errors at the load, shared by the prbs and package benches."""
+    return {
+        "eye_mv": result.height * 1e3,
+        "vcm_ripple_mv": eye.ripple(time, (outp + outn) / 2, start, stop) * 1e3,
+        "bit_errors": result.errors,
+    }
+
+
 def prbs_figures(folder):
     waves, time, outp, outn, period, result, start, stop = prbs_run(folder)
     return {
         "power_mw": eye.average(time, -vector(waves, "v(vdd)") * vector(waves, "i(vsup)"), start, stop) * 1e3,
-        "eye_mv": result.height * 1e3,
-        "vcm_ripple_mv": eye.ripple(time, (outp + outn) / 2, start, stop) * 1e3,
-        "bit_errors": result.errors,
+        **load_figures(time, outp, outn, result, start, stop),
         "eye_phase_ps": result.centre * 1e12,
     }
 
@@ -117,9 +124,7 @@ def package_figures(folder):
     waves, time, outp, outn, period, result, start, stop = prbs_run(folder, "package.raw")
     vdd, vss = vector(waves, "v(vdd)"), vector(waves, "v(vss)")
     return {
-        "eye_mv": result.height * 1e3,
-        "vcm_ripple_mv": eye.ripple(time, (outp + outn) / 2, start, stop) * 1e3,
-        "bit_errors": result.errors,
+        **load_figures(time, outp, outn, result, start, stop),
         "vdd_pp_mv": eye.ripple(time, vdd, start, stop) * 1e3,
         "vss_pp_mv": eye.ripple(time, vss, start, stop) * 1e3,
         "die_supply_pp_mv": eye.ripple(time, vdd - vss, start, stop) * 1e3,
