@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lvds_tx import prbs  # noqa: E402
+from lvds import prbs  # noqa: E402
 
 
 def source():

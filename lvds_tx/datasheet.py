@@ -16,7 +16,9 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from . import corners, eye, model, post, prbs, raw  # noqa: E402
+from lvds import prbs, raw  # noqa: E402
+
+from . import corners, eye, model, post  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low")
 BLOCKS = ("lvds_bias", "lvds_bridge", "lvds_decap", "lvds_divider", "lvds_ota", "lvds_predriver")

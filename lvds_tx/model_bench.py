@@ -13,7 +13,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import eye, model, post, prbs, raw
+from lvds import prbs, raw
+
+from . import eye, model, post
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"

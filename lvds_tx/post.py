@@ -10,7 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import eye, prbs, raw, switching
+from lvds import prbs, raw
+
+from . import eye, switching
 
 SETTLE_BAND = 25e-3
 BRIDGE_LOG = Path("build/layout/lvds_bridge.log")

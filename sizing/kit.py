@@ -24,6 +24,7 @@ CORNERS = {
 
 DEVICES = {
     "nfet_01v8": {"model": "sky130_fd_pr__nfet_01v8", "polarity": 1},
+    "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": 1},
     "pfet_01v8": {"model": "sky130_fd_pr__pfet_01v8", "polarity": -1},
     "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": -1},
 }

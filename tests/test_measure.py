@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from lvds_tx import corners, eye, post, prbs
+from lvds import prbs
+from lvds_tx import corners, eye, post
 
 PERIOD = 1e-9
 SWING = 0.35

@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from lvds_tx import model, model_bench, prbs
+from lvds import prbs
+from lvds_tx import model, model_bench
 
 PERIOD = 1e-9
 TAU = PERIOD / 4

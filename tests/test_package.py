@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from lvds_tx import eye, post, prbs, raw
+from lvds import prbs, raw
+from lvds_tx import eye, post
 from test_measure import DROOP, RIPPLE, SWING, synthetic, write_raw
 
 BOUNCE = 0.050

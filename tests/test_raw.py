@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lvds_tx import raw
+from lvds import raw
 
 
 def test_reads_binary_and_ascii_alike(rc_raw):

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 from test_measure import write_raw
 
-from lvds_tx import eye, post, prbs, raw, switching
+from lvds import prbs, raw
+from lvds_tx import eye, post, switching
 
 PERIOD = 1e-9
 SWING = 0.35

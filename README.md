@@ -138,7 +138,7 @@ The project needs these tools on PATH:
 
 lvds_tx has no logic. Its one digital function, the enable buffer, is two transistor inverters in lvds_bias, so the project has no Verilog bench and no OpenROAD flow, and Yosys and OpenROAD are not used.
 
-Raw files are read by `lvds_tx/raw.py`, a small NumPy reader of ngspice's binary and ASCII raw formats. spicelib was not tried. The reader was kept small, so that a truncated or garbled file fails with a clear error, which its tests check.
+Raw files are read by `lvds/raw.py`, a small NumPy reader of ngspice's binary and ASCII raw formats. spicelib was not tried. The reader was kept small, so that a truncated or garbled file fails with a clear error, which its tests check.
 
 ## Layout of the project
 
