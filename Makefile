@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all setup tables sizing layout prbs-source sim layout-plot datasheet model-time test pytest signoff crossings latch-effect clean
+.PHONY: all setup tables sizing layout prbs-source sim link layout-plot datasheet model-time test pytest signoff crossings latch-effect clean
 
 all: tables
 
@@ -14,7 +14,8 @@ tables:
 	cd sizing && $(PYTHON) gmid.py --jobs $(JOBS) && $(PYTHON) delay.py --jobs $(JOBS)
 
 sizing: tables
-	cd sizing && $(PYTHON) bridge.py && $(PYTHON) ota.py && $(PYTHON) limit.py && $(PYTHON) predriver.py
+	cd sizing && $(PYTHON) bridge.py && $(PYTHON) ota.py && $(PYTHON) limit.py && $(PYTHON) predriver.py \
+	  && $(PYTHON) rx_front.py && $(PYTHON) rx_chain.py
 
 # one magic script a drawn block, run in build/layout, where it writes BLOCK.gds;
 # lvds_tx places the others from their GDS files, so it comes last
@@ -33,6 +34,10 @@ prbs-source:
 
 sim: setup layout
 	signoff sim signoff/lvds_tx.toml prbs --corner tt --out build/sim
+
+# lvds_tx's extracted macro into lvds_rx, PRBS7 at 1 Gb/s at tt
+link: setup layout
+	signoff sim signoff/lvds_rx.toml link --corner tt --out build/link
 
 layout-plot: layout
 	$(PYTHON) -m lvds_tx.layout_plot doc/layout.png $(foreach block,$(filter-out lvds_tx,$(BLOCKS)),build/layout/$(block).gds)

@@ -1,8 +1,8 @@
 Design notes
 ============
 
-Each entry is a failure met while designing lvds_tx, with its cause and the fix that was kept.
-Figures are from the schematic unless an entry says extracted.
+Each entry is a failure met while designing lvds_tx and lvds_rx, with its cause and the fix that
+was kept. Figures are from the schematic unless an entry says extracted.
 
 Circuits
 --------
@@ -486,3 +486,120 @@ Tail fault with an odd finger count
    copy the bridge draws and passes LVS (``signoff run signoff/lvds_bridge.toml --only lvs``),
    and at tt on the extracted blocks the dc bench reads 160 mV of vdiff while the model's PRBS15 eye falls from 677 to
    310 mV (``signoff sim signoff/lvds_tx.toml dc model --corner tt``).
+
+Receiver
+--------
+
+Termination spread of res_generic_po
+   The termination was sized with res_generic_po at 44 to 53.5 ohm per square over the resistor
+   corners. The kit's model reads 42.1 to 55.6 ohm per square (``sw_rp1``), so with the
+   temperature coefficient the five corners span 1.32 to 1 against the 1.24 that 90 to 112 ohm
+   allows. The halves are 45 ohm at tt (90.0 ohm in all), which holds ss_hot at 111.7 ohm for
+   the transmitter's top-source margin and leaves ff_hot and ff_hot_low at 84.4 ohm. The row is
+   pending. n-diffusion (res_generic_nd, 120 ohm per square within 10 %) spans 1.23 to 1 and
+   read 90.8 to 111.5 ohm for 20/7.6 um halves in a trial run, but its contact heads, which
+   the model leaves out, have a wider spread than the body.
+
+Divider compensated for a small preamp
+   The input divider was first compensated for about 40 fF of preamp input on DP and DN. The
+   preamp's 160/1 um pair presents about 0.75 pF a side, and the divider's high-frequency ratio
+   fell to 0.22 to 0.26 against 0.5 at dc. The bottom leg's capacitors were removed, since the
+   pair's gate serves as that capacitor, and the top capacitors grew to about 0.8 pF in
+   series. The ratio is now 0.44 to 0.56 from 0.1 to 1 GHz over the corners and common modes,
+   with 0.36 to 0.45 pF at each input.
+
+Divider's own poly
+   The first divider used 2.85/82 um units with one capacitor a leg, and its ratio dipped to
+   0.41 at 100 MHz, because each leg's poly (about 100 fF) loaded the tap and the inner nodes.
+   The units are now 1.41 um wide with two capacitors on the input-side leg, each across two
+   units.
+
+Divider offset at the ends of the common-mode range
+   With 60 kohm legs the divider alone gave 1.5 mV sigma of offset at 0.3 V of common mode,
+   because its offset is abs(VIN - VB) times the legs' mismatch. The legs are 120 kohm with
+   twice the area, 0.7 to 1.3 mV sigma, which also halves the load on VB.
+
+Leakage of the VB switch
+   The VB divider's pfet_01v8 switch of 80/0.15 um leaked 6.6 uA with EN low at ff_hot, about
+   80 nA/um at that length. At L = 0.25 um and 100 um it leaks 0.19 uA with the enable buffer.
+
+IBIAS cut switch in saturation
+   A 4 um switch between IBIAS and the reference diode saturated at ss_cold, where its source
+   sits 0.76 V up, and IBIAS rose to 1.55 V. The switch is 10 um and drops 52 mV.
+
+Preamp pair for the offset
+   The planned 50/0.15 um nfet_01v8_lvt pair gives 2.8 mV sigma at DP and DN, 5.6 mV at the
+   input after the divider. The pair is 160/1 um, which raised its input capacitance (see the
+   divider entry above).
+
+Preamp gain over the corners
+   Without degeneration the preamp's gain spread 1.69 to 1 over the corners, highest at
+   ss_cold where gm per unit current and the resistors both read high. About 100 ohm of
+   res_high_po in each source brought the divider and preamp gain to 1.72 to 2.49.
+
+Preamp bandwidth with the large pair
+   The pair's drain capacitance on the outputs held the bandwidth to 1.1 GHz at ss_cold.
+   nfet_01v8_lvt cascodes with their gates on VDD hide it. At 24 um the cascodes pushed the
+   pair into triode at 1.45 V of DP common mode at ss_hot, so they are 48 um.
+
+Comparator loads at L = 0.5 um
+   With pfet loads of L = 0.5 um at a ratio of 1.5 the comparator did not latch, because
+   channel-length modulation kept the effective ratio below one, and the output stage's trip
+   point faked the hysteresis. The loads went to L = 0.15 um at a ratio of 5/3.
+
+Hysteresis at the ff corners
+   With the 5/3 load ratio the threshold bench read 17.0 to 19.8 mV of hysteresis at ff_hot and
+   ff_hot_low and 19.0 mV at ss_cold, against 20 mV, and the planted fault that removes the
+   hysteresis could catch nothing while the row failed. The hysteresis follows the pfet corner,
+   because the effective ratio depends on the loads' output conductance at L = 0.15 um, and at
+   ss_hot it is 1.5 to 1.9 times that at ff_hot. The cross-coupled loads are 11 um against 6 um
+   of diodes (11/6), which gives 26.0 to 53.0 mV over the corners, with VIT- at -66.8 mV or
+   higher at ss_hot (``signoff sim signoff/lvds_rx.toml threshold``). 12/6 put ss_hot at 65.9 mV.
+
+Offset built into the comparator
+   A current imbalance on one comparator output moved only VIT- and widened the hysteresis,
+   because the extra current shifts both trip ratios. The offset is a 1.17 ratio of the
+   preamp's loads, which the preamp's gain divides as it divides the hysteresis. Degenerating
+   the comparator so that its hysteresis tracked the preamp's gain raised the centre's sigma
+   to 3.1 mV and was dropped.
+
+Output stage on nfet inputs
+   An nfet-pair differential to single-ended stage could not pull its output low, because the
+   comparator's outputs sit near VDD and held that stage's tail at about 1 V. A pfet-input
+   stage into an nfet mirror replaced it.
+
+Falling edge delayed by the offset thresholds
+   tPHL ran 80 ps longer than tPLH at tt, because the thresholds below zero and the preamp's
+   output offset lengthen the falling edge. The NAND and the output inverter are skewed toward
+   the falling edge, which gives 5.6 to 11.5 ps of skew at tt and 37 to 43 ps at ss_cold. At
+   ss_hot and ff_hot it stays at 50.4 to 69.9 ps against 50 ps, listed in the pending list.
+
+Receiver benches
+----------------
+
+Hand runs without signoff's start-up file
+   A threshold deck run by hand showed a latched comparator (VIT- at -125 mV and DOUT never
+   rising again) that signoff did not see, because the kit's models are read differently
+   without ``set ngbehavior=hsa``. Hand runs use the start-up lines of sizing/kit.py or
+   ``signoff sim``.
+
+Threshold quantised by the time step
+   With a 2 ns maximum step the ramp moved 0.5 mV between the points around the DOUT edge, and
+   the hysteresis was biased by about 1 mV. The threshold deck runs at 0.5 ns, which agrees
+   with 0.125 ns within 0.2 mV.
+
+Start-up before the first ramp
+   At ss_cold the receiver takes about 110 ns to start after EN, and the first ramp began at
+   100 ns, so the post script found DOUT low at its start and printed nothing. Each common-mode
+   step now holds 300 ns before its ramp.
+
+Fail-safe inputs still moving
+   With EN low before the run VB sits at VSS, and the 120 kohm divider legs then charge the
+   5 pF centre tap, the pads and the transmitter slowly, so the idle inputs still moved 85 mV
+   in the last 500 ns of a 3 us run. The fail-safe bench runs 10 us, and its post script
+   refuses to judge DOUT while the inputs' common mode still moves.
+
+Offset row on a centre below zero
+   signoff's 3sigma statistic is the mean plus or minus three sigma, which the thresholds'
+   centre at about -31 mV by design would fail. Each run prints one centre averaged over the
+   common-mode steps, and the offset row judges its sigma over the samples against 2 mV.

@@ -8,9 +8,10 @@ none, and the run that covers it. Unless a row says otherwise, the results are f
 ``signoff run signoff/lvds_tx.toml`` on this revision at the five corners (tt, ss_cold,
 ss_hot, ff_hot and ff_hot_low), with the whole circuit simulated from the extracted macro. Rows
 R19 to R22 were closed on the five separately extracted blocks before the macro was drawn, and
-their figures were taken again from the macro's run. The receiver's faults (R23 to R28) and
-those of the low-swing mode (R29, R31 to R36) have no circuit yet and stand in the pending
-list.
+their figures were taken again from the macro's run. The receiver's faults (R23 to R28) are
+answered by its first circuit, on the schematic, in ``signoff run signoff/lvds_rx.toml`` on
+this revision at the same five corners, with lvds_tx extracted in the link. Those of the
+low-swing mode (R29, R31 to R36) have no circuit yet and stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -201,6 +202,57 @@ list.
        error −0.043 to −0.001 VDD and skew −8.75 to 7.80 ps, all met at the five corners.
        ``make crossings``: met at four of the five points outside them, missed at sf (−0.064
        VDD, −12.4 ps), which the pending list holds.
+   * - R23
+     - A complementary nfet and pfet input pair leaves a dead band. At ss_cold the two gate
+       drives and tail saturation voltages exceed 1.71 V, so the pfet pair works only below
+       0.28 V and the nfet pair only above 0.98 V.
+     - serious
+     - A compensated divider to VB (0.81 VDD) halves the signal and maps 0.3 to 1.5 V onto
+       0.84 to 1.56 V at one nfet_01v8_lvt pair of 160/1 µm.
+     - threshold, 0.3 to 1.5 V of common mode in 0.1 V steps in one deck: VIT+ −19.4 to
+       −13.7 mV, VIT− −66.8 to −42.0 mV at every step and corner, met.
+   * - R24
+     - Where both pairs of a complementary stage conduct, the gain doubles and the thresholds
+       and hysteresis scale with it.
+     - serious
+     - One pair behind the ratio-set divider, with about 100 Ω of source degeneration, so that
+       the divider and preamp gain stays at 1.7 to 2.5 over the corners.
+     - threshold ``hysteresis``: 26.0 to 53.0 mV at every step and corner, met. In 30
+       fixed-seed mismatch samples at each corner the hysteresis holds (22.0 to 59.4 mV), and
+       VIT+ (up to −7.9 mV), VIT− (down to −75.3 mV at ss_hot) and the offset's sigma (2.53 to
+       2.98 mV) miss, which the pending list holds.
+   * - R25
+     - res_generic_po rises about 0.09 %/K. Sized for 100 Ω at tt the termination would read
+       119 Ω at ss_hot, where lvds_tx then swings about 416 mV and its top-source margin falls.
+     - serious
+     - The termination is 90.0 Ω at tt. The kit's res_generic_po spans 42.1 to 55.6 Ω per
+       square, wider than the plan assumed, so 90 to 112 Ω cannot hold at all five corners
+       with it.
+     - termination ``termination``: 84.4 (ff_hot, ff_hot_low) to 111.7 Ω (ss_hot), missed at
+       the two ff corners and pending. link ``link_vdiff``: 294.6 to 388.5 mV and
+       ``link_mpt_saturation``: 59.5 mV or more, both met at the five corners.
+   * - R26
+     - The thresholds below zero (centre near −31 mV) shift the two output edges apart on the
+       lvds_tx edges, which a bench source with 100 ps edges understates.
+     - minor
+     - A link row on DOUT pulse-width distortion, 80 ps.
+     - link ``pulse_distortion``: 24.1 to 63.2 ps at four corners, 88.8 ps at ss_hot, which the
+       pending list holds. 0 bit errors at the five corners.
+   * - R27
+     - Open inputs have no dc path, so ngspice would set their common mode by gmin and the
+       fail-safe run would test the simulator.
+     - minor
+     - The input divider to VB defines the common mode of open inputs. The fail-safe bench
+       refuses to judge DOUT while the inputs' common mode still moves.
+     - failsafe, from a 10 µs transient: DOUT at VDD with open inputs, shorted inputs and a
+       disabled lvds_tx at the five corners, met.
+   * - R28
+     - A threshold deck for each common mode would make 13 decks at five corners with
+       mismatch.
+     - minor
+     - The common mode is stepped within one deck, a run of 8 to 9 s.
+     - The receiver's configuration, 30 samples at each corner included, took 5 min 55 s on 8
+       cores, and the link 94 to 97 s a corner. The CI time is in the README.
    * - R30
      - The kit's MOS models are quasi-static, so a MOS decoupling capacitor of long fingers
        simulates with a few ohms of series resistance where silicon gives hundreds, and 40 pF

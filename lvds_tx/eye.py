@@ -4,9 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-
-class MeasureError(ValueError):
-    """A waveform from which the figure cannot be decided."""
+from lvds.waves import MeasureError, check_window
 
 
 @dataclass
@@ -15,13 +13,6 @@ class Eye:
     phase: float
     centre: float
     errors: int
-
-
-def _window(time, start, stop):
-    if len(time) < 2 or np.any(np.diff(time) <= 0):
-        raise MeasureError("the time vector is too short or not increasing")
-    if start < time[0] or stop > time[-1]:
-        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
 
 
 def eye(time, vdiff, bits, first, period, latency=3, steps=96):
@@ -37,7 +28,7 @@ def eye(time, vdiff, bits, first, period, latency=3, steps=96):
         raise MeasureError("the judged bits hold only one level, so no eye can be measured")
     launch = (first + np.arange(len(bits))) * period
     phases = np.arange(int(latency * steps)) * period / steps
-    _window(time, launch[0], launch[-1] + phases[-1])
+    check_window(time, launch[0], launch[-1] + phases[-1])
     samples = np.array([np.interp(launch + phase, time, vdiff) for phase in phases])
     heights = samples[:, bits].min(axis=1) - samples[:, ~bits].max(axis=1)
     best = int(np.argmax(heights))
@@ -60,19 +51,10 @@ def eye(time, vdiff, bits, first, period, latency=3, steps=96):
 
 def ripple(time, vcm, start, stop):
     """Peak-to-peak of the common mode between start and stop."""
-    _window(time, start, stop)
+    check_window(time, start, stop)
     inside = (time >= start) & (time <= stop)
     values = np.concatenate([vcm[inside], np.interp([start, stop], time, vcm)])
     return float(values.max() - values.min())
-
-
-def average(time, value, start, stop):
-    """Time average between start and stop."""
-    _window(time, start, stop)
-    inside = (time > start) & (time < stop)
-    points = np.concatenate([[start], time[inside], [stop]])
-    values = np.interp(points, time, value)
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
 
 
 def settle_time(time, value, event, band, final=100e-9):
@@ -81,7 +63,7 @@ def settle_time(time, value, event, band, final=100e-9):
     The final value is the mean of the last final seconds, which must themselves hold
     within half the band; otherwise the run ended before settling and nothing is decided.
     """
-    _window(time, event, time[-1])
+    check_window(time, event, time[-1])
     tail = time >= time[-1] - final
     if np.count_nonzero(tail) < 2:
         raise MeasureError("too few points in the final window")

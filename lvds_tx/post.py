@@ -11,33 +11,14 @@ from pathlib import Path
 import numpy as np
 
 from lvds import prbs, raw
+from lvds.runlog import logged, logged_all
+from lvds.waves import average, vector
 
 from . import eye, switching
 
 SETTLE_BAND = 25e-3
 BRIDGE_LOG = Path("build/layout/lvds_bridge.log")
 MACRO_LOG = Path("build/layout/lvds_tx.log")
-
-
-def logged(folder, name):
-    """A value that the deck printed as 'name = number' in run.log. Exactly one must be there."""
-    text = (folder / "run.log").read_text(errors="replace")
-    found = re.findall(rf"(?mi)^\s*{name}\s*=\s*(\S+)", text)
-    if len(found) != 1:
-        raise eye.MeasureError(f"run.log holds {len(found)} values of {name}, and one is needed")
-    return float(found[0])
-
-
-def logged_all(folder, name):
-    """Every value that the deck printed as 'name = number' in run.log, at least one."""
-    text = (folder / "run.log").read_text(errors="replace")
-    found = re.findall(rf"(?mi)^\s*{name}\s*=\s*(\S+)", text)
-    if not found:
-        raise eye.MeasureError(f"run.log holds no value of {name}")
-    try:
-        return [float(value) for value in found]
-    except ValueError as error:
-        raise eye.MeasureError(f"run.log holds an unreadable value of {name}: {error}") from None
 
 
 def layout_drops(path):
@@ -66,12 +47,6 @@ def top_source_margin(margins, bridge, macro):
     return min(margins) - sum(drops[net] for drops, net, _ in path)
 
 
-def vector(waves, name):
-    if name not in waves:
-        raise eye.MeasureError(f"the raw file has no vector {name}; it has {sorted(waves)}")
-    return np.real(waves[name])
-
-
 def prbs_run(folder, raw_name="prbs.raw"):
     """Waves, bit period, eye and judged window of one prbs or package bench run."""
     waves = raw.read(folder / raw_name)
@@ -96,7 +71,7 @@ def load_figures(time, outp, outn, result, start, stop):
 def prbs_figures(folder):
     waves, time, outp, outn, period, result, start, stop = prbs_run(folder)
     return {
-        "power_mw": eye.average(time, -vector(waves, "v(vdd)") * vector(waves, "i(vsup)"), start, stop) * 1e3,
+        "power_mw": average(time, -vector(waves, "v(vdd)") * vector(waves, "i(vsup)"), start, stop) * 1e3,
         **load_figures(time, outp, outn, result, start, stop),
         "eye_phase_ps": result.centre * 1e12,
     }

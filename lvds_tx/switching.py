@@ -4,7 +4,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .eye import MeasureError
+from lvds.edges import data_edges, match_data, match_output
+from lvds.waves import MeasureError, crossings
 
 LOW_FRACTION = 0.2
 HIGH_FRACTION = 0.8
@@ -24,70 +25,6 @@ class Switching:
     @property
     def skew(self):
         return abs(self.phl - self.plh)
-
-
-def crossings(time, value, level):
-    """(times, rising) of every pass of value through level, interpolated between samples."""
-    above = value > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = value[index], value[index + 1]
-    return t0 + (t1 - t0) * (level - v0) / (v1 - v0), above[index + 1]
-
-
-def data_edges(bits, first, count):
-    """(bit index, rising, bits since the edge before) of every judged bit that differs from the one before it."""
-    if first < 1 or first + count > len(bits):
-        raise MeasureError(f"judged bits {first} to {first + count - 1} do not lie inside a stream of {len(bits)} bits")
-    changes = [index for index in range(1, first + count) if bits[index] != bits[index - 1]]
-    edges = [(index, bool(bits[index]), index - previous)
-             for previous, index in zip([0] + changes, changes) if index >= first]
-    if not any(edge[1] for edge in edges) or all(edge[1] for edge in edges):
-        raise MeasureError("the judged bits need edges in both directions")
-    return edges
-
-
-def match_data(time, data, threshold, edges, period):
-    """Crossing of the DATA pin through threshold for each edge, found within half a bit of the grid."""
-    times, rising = crossings(time, data, threshold)
-    start, stop = (edges[0][0] - 0.5) * period, (edges[-1][0] + 0.5) * period
-    inside = (times >= start) & (times < stop)
-    if np.count_nonzero(inside) != len(edges):
-        raise MeasureError(f"DATA crosses {threshold:.3g} V {np.count_nonzero(inside)} times over the judged bits, "
-                           f"and {len(edges)} edges are expected")
-    matched = []
-    for (index, direction, _), when, up in zip(edges, times[inside], rising[inside]):
-        if up != direction or abs(when - index * period) > period / 2:
-            raise MeasureError(f"DATA has no {'rising' if direction else 'falling'} crossing near bit {index}")
-        matched.append(when)
-    return np.array(matched)
-
-
-def match_output(times, rising, edges, data_times, period):
-    """Index into the output crossings of the crossing that answers each judged edge.
-
-    The edge after the longest run of equal bits anchors the count: the output crossing of
-    the edge before it lies a whole run earlier, so the first output crossing after this
-    DATA edge is its own even when the delay exceeds one bit. The other edges follow in
-    order. An extra or missing output crossing shifts every later pair by two edges, which
-    spreads the crossings over two bits or more against the grid, so that is refused.
-    """
-    anchor = int(np.argmax([run for _, _, run in edges]))
-    after = np.flatnonzero(times > data_times[anchor])
-    if after.size == 0:
-        raise MeasureError("the output never crosses zero after the judged DATA edges")
-    indices = after[0] - anchor + np.arange(len(edges))
-    if indices[0] < 0 or indices[-1] >= len(times):
-        raise MeasureError(f"the output runs out of zero crossings for the {len(edges)} judged DATA edges, "
-                           "so an edge is missing")
-    for (index, direction, _), position in zip(edges, indices):
-        if rising[position] != direction:
-            raise MeasureError(f"the output crossing for bit {index} goes the wrong way, so the output is inverted")
-    grid = times[indices] - np.array([index for index, _, _ in edges]) * period
-    if np.ptp(grid) >= period:
-        raise MeasureError(f"the output crossings spread over {np.ptp(grid) / period:.2f} bits against the grid, "
-                           "so the output holds an extra or missing edge")
-    return indices
 
 
 def settled_levels(time, vdiff, times, indices, edges, period):

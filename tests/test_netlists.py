@@ -7,12 +7,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = sorted((ROOT / "netlist").glob("lvds_*.spice"))
-LEAVES = [path for path in BLOCKS if path.stem != "lvds_tx"]
+# the top levels only wire their blocks
+LEAVES = [path for path in BLOCKS if path.stem not in ("lvds_tx", "lvds_rx")]
 OWN = {path.stem for path in BLOCKS}
 
 
 def cards(path):
-    """(comment above, card) pairs with continuation lines joined."""
+    """(comment heading the card's group, card) pairs with continuation lines joined."""
     text = re.sub(r"\n\+", " ", path.read_text())
     found, comment = [], ""
     for line in text.split("\n"):
@@ -21,6 +22,7 @@ def cards(path):
             comment = line
         elif line:
             found.append((comment, line))
+        else:
             comment = ""
     return found
 

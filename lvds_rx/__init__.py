@@ -1,0 +1,1 @@
+"""Measurement code of the lvds_rx receiver."""

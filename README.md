@@ -106,6 +106,55 @@ The macro is placed as one cell and connected by its pins. An xschem symbol, `xs
 
 The supply straps of the macro are sized for its own drop budget, so the straps that feed them from the pads must carry 3.7 mA with the same care. A wire-bonded package puts about 1 nH and 0.2 Ω in series with each of VDD and VSS. The macro's decoupling holds VDD − VSS on the die to 37.9 to 63.9 mV peak-to-peak in PRBS7 at 1 Gb/s (package bench), but the die's two rails still ring together against the board near 5 GHz, and the output common mode follows them through the pads on the die's ground, so the peak-to-peak common mode at the load reaches 52.7 to 98.2 mV against 80 mV (listed in the pending list).
 
+## lvds_rx, the matching receiver
+
+lvds_rx receives the lvds_tx signal at 1 Gb/s and turns it into a CMOS bit stream on DOUT. It terminates the line with about 90 Ω on the die, accepts an input common mode of 0.3 to 1.5 V, and switches with hysteresis about thresholds offset below zero, so that open, shorted or idle inputs give DOUT high. Each input first passes a capacitor-compensated resistive divider to VB (0.81 VDD), which halves the differential signal and maps the whole common-mode range onto one nfet_01v8_lvt pair. The preamp's load ratio sets the offset and the comparator's cross-coupled loads set the hysteresis, and the preamp's gain divides both, so that the two thresholds move together over the corners. The receiver is a first circuit: every block is schematic, with estimated wire loads.
+
+```
+ INP, INN ──► lvds_rx_termination (2 × 45 Ω res_generic_po, centre tap to 5 pF)
+          └─► lvds_rx_divider (to VB) ─DP,DN─► lvds_rx_preamp ─PP,PN─► lvds_rx_comparator ─CP,CN─► lvds_rx_output ──► DOUT
+ IBIAS, EN ─► lvds_rx_bias ──► VBN (tails), VB, ENBUF
+```
+
+| Pin | Connection |
+|---|---|
+| VDD, VSS | 1.71 to 1.98 V supply and ground |
+| EN | high enables the receiver. Low turns every tail and the VB divider off and holds DOUT low |
+| INP, INN | the line, 0.3 to 1.5 V of common mode. INP above INN puts DOUT high |
+| IBIAS | 50 µA into the bias mirror, from a current source to VDD |
+| DOUT | CMOS output, sized for 50 fF |
+
+The figures below are from `signoff run signoff/lvds_rx.toml` on this revision, at the five corners of lvds_tx, on the receiver's schematic. The link and the fail-safe bench with a disabled transmitter simulate lvds_tx from its extracted macro. The thresholds are read at each common mode from 0.3 to 1.5 V in 0.1 V steps. Rows marked pending are in `signoff/pending` with their figures and reasons.
+
+| Row | Condition | Limit | tt | Five corners |
+|---|---|---|---|---|
+| Termination | INP to INN | 90 to 112 Ω | 90.0 Ω | 84.4 to 111.7 Ω, pending |
+| VIT+ | every common mode | −100 to −10 mV | −15.6 to −13.9 mV | −19.4 to −13.7 mV |
+| VIT− | every common mode | −70 to 0 mV | −47.5 to −46.6 mV | −66.8 to −42.0 mV |
+| Hysteresis | every common mode | 20 to 60 mV | 31.1 to 33.1 mV | 26.0 to 53.0 mV |
+| VIT+, 30 mismatch samples | every common mode | −100 to −10 mV | −21.6 to −8.7 mV | −25.7 to −7.9 mV, pending |
+| VIT−, 30 mismatch samples | every common mode | −70 to 0 mV | −56.4 to −41.0 mV | −75.3 to −36.6 mV, pending |
+| Hysteresis, 30 mismatch samples | every common mode | 20 to 60 mV | 26.9 to 38.8 mV | 22.0 to 59.4 mV |
+| Offset, sigma of the thresholds' centre | 30 mismatch samples | 2 mV (6 mV at 3 sigma) | 2.75 mV | 2.53 to 2.98 mV, pending |
+| DOUT, fail-safe | open inputs, shorted inputs, disabled lvds_tx | 0.9 VDD or more | VDD | VDD |
+| Bit errors | PRBS7 at 1 Gb/s, abs(VID) 200 mV, 0.3, 1.2 and 1.5 V of common mode | 0 | 0 | 0 |
+| Bit errors, stretch | abs(VID) 100 mV | 0 | 0 | 0 |
+| Propagation delay | same, longest single edge | 1000 ps | 685 to 711 ps | 625 to 994 ps |
+| Pulse skew | same, mean tPHL − tPLH | 50 ps | 5.6 to 11.5 ps | 5.6 to 69.9 ps, pending |
+| Power | same, termination excluded | 5 mW at tt | 2.15 to 2.23 mW | |
+| Link bit errors | lvds_tx, 1 pF and 2 pF a side, 1 pF, lvds_rx, PRBS7 at 1 Gb/s | 0 | 0 | 0 |
+| Link pulse-width distortion | same, largest deviation of a DOUT pulse | 80 ps | 27.6 ps | 24.1 to 88.8 ps, pending |
+| Link vdiff of lvds_tx | same, at the receiver | 250 to 400 mV | 314 mV | 295 to 389 mV |
+| Link top-source margin of lvds_tx | same | 50 mV or more | 217 mV | 59.5 mV or more |
+| Input capacitance | each side, pad excluded, 500 MHz | 0.5 pF | 0.36 to 0.42 pF | 0.34 to 0.45 pF |
+| Supply current, EN low | the bench's 50 µA into IBIAS left out | 10 µA | 0.004 µA | 2.23 µA or less |
+
+At tt every row is met apart from the mismatch rows on VIT+ and on the offset. The termination cannot hold 90 to 112 Ω at all five corners with res_generic_po, whose sheet resistance in the kit spans 42.1 to 55.6 Ω per square. The pulse skew and the link's pulse-width distortion miss at the hot corners, where the thresholds below zero delay the falling edge most. `make link` runs the link at tt:
+
+```
+make link    # the layouts, then lvds_tx's extracted macro into lvds_rx, PRBS7 at 1 Gb/s at tt
+```
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine, from the project's root:
@@ -144,12 +193,14 @@ Raw files are read by `lvds/raw.py`, a small NumPy reader of ngspice's binary an
 
 | Folder | Contents |
 |---|---|
-| `netlist/` | one hand-written SPICE subcircuit a block, and `lvds_tx.spice`, which wires them and is the macro's schematic |
+| `netlist/` | one hand-written SPICE subcircuit a block, `lvds_tx.spice`, which wires the transmitter and is the macro's schematic, and `lvds_rx.spice`, which wires the receiver |
 | `layout/` | one Magic script a drawn block, and `lvds_tx.tcl`, which places them into the macro and writes its LEF, run by `make layout` into `build/layout/` |
 | `bench/` | ngspice decks, the shared fixture, and `prbs7.py`, which writes `prbs7_source.spice` |
 | `sizing/` | sweeps that build the gm/ID and inverter tables in `build/tables/` (`make tables`), and one sizing script a block |
+| `lvds/` | measurement code that both IPs use: the raw-file reader, PRBS sequences, edge timing, bit errors of a CMOS stream and thresholds from a ramp |
 | `lvds_tx/` | eye, ripple, bit-error, power and settling measurement (signoff's post scripts), the model of errors and noise and its command bench, and the datasheet's tables and curves |
-| `signoff/` | the whole-circuit configuration, the macro's configuration, one configuration a drawn block, the copy of the locked limits and the pending list |
+| `lvds_rx/` | the receiver's post scripts |
+| `signoff/` | the whole-circuit configuration, the macro's configuration, the receiver's configuration, one configuration a drawn block, the copy of the locked limits and the pending list |
 | `tests/` | pytest tests, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `xschem/` | the macro's symbol |
 | `doc/` | the datasheet and its generated characteristics, the design review table, the design notes and attempt records, the crossing results, the latch comparison, the curves and the layout pictures |
@@ -176,3 +227,14 @@ Every bench feeds DATA, EN and VREF through 50 Ω with 100 ps edges, IBIAS as 50
 | model | a command bench (`python3 -m lvds_tx.model_bench`): the block runs below, the transistor PRBS7, and the model's PRBS7 and PRBS15 eye and ripple, its static common mode and its random-jitter estimate |
 | output_cap, noise | the extracted capacitance at each output pin (ac) and the differential output noise (.noise), run by the model bench only |
 | bridge, ota, divider, predriver, bias | block benches with bench stand-ins for the neighbouring blocks, each judged by its own configuration on the extracted block; the model bench runs bridge, ota and divider as well |
+
+The receiver's benches feed 50 µA into IBIAS from VDD and load DOUT with 50 fF.
+
+| Bench | Prints |
+|---|---|
+| termination | `termination_ohm`, the differential resistance of lvds_rx_termination alone |
+| threshold | `vit_plus_mv`, `vit_minus_mv` and `hysteresis_mv` at each common mode from 0.3 to 1.5 V in 0.1 V steps, from slow differential ramps in one transient, and the mean centre of the thresholds over the steps |
+| failsafe | DOUT as a fraction of VDD with open inputs, shorted inputs and a disabled lvds_tx on the inputs, once the inputs' common mode has settled |
+| prbs | `bit_errors`, `delay_ps` (longest single edge), `pulse_skew_ps` and `power_mw` for PRBS7 at 1 Gb/s from a source of 50 Ω a side with 100 ps edges, at `vid` and `vcm`, and VID at the pins |
+| link | `bit_errors`, `pulse_distortion_ps` and `latency_ps` of DOUT, and the transmitter's `vdiff_mv` and `mpt_sat_margin_mv` at the end of long runs, with lvds_tx extracted, 1 pF and 2 pF a side at the transmitter and 1 pF at the receiver |
+| input | `input_cap_pf` of each input at 500 MHz with differential drive, the supply current and DOUT with EN low |
