@@ -164,7 +164,7 @@ make sim     # the layouts, then PRBS7 at 1 Gb/s at tt on the extracted macro: e
 make test    # the sizing tables, the layouts, the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Debian and Python packages first and then runs `make test`. On a clean clone of this revision with an empty HOME it took 1024 s on 8 cores, of which the whole-circuit configuration's rows took 750 s (the model bench is the longest run) and its two planted faults 79 s. An earlier clean-clone run, before the last changes to the documents, took 1093 s and gave the same figures.
+`.ci/run` installs the Debian and Python packages first and then runs `make test`. On a clean clone of revision 8f462c3 with an empty HOME it took 1211 s on 8 cores, of which the transmitter's whole-circuit rows took 619 s (the model bench is the longest run) and its two planted faults 60 s, and the receiver's rows 346 s (30 mismatch samples at each corner included) and its planted fault 15 s. Only this sentence changed after that run, and the receiver's figures above are those of that run.
 
 Longer runs are make targets outside CI, whose results are recorded in the documents:
 
