@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .waves import MeasureError, check_window, crossings
+from .waves import MeasureError, crossings, phase_samples, widest_run_centre
 
 
 def data_edges(bits, first, count):
@@ -139,21 +139,9 @@ def stream_errors(time, value, level, bits, first, period, latency=4, steps=64):
     bits = np.asarray(bits, dtype=bool)
     if bits.all() or not bits.any():
         raise MeasureError("the judged bits hold only one level, so errors cannot be told from a stuck output")
-    launch = (first + np.arange(len(bits))) * period
-    phases = np.arange(int(latency * steps)) * period / steps
-    check_window(time, launch[0], launch[-1] + phases[-1])
-    samples = np.array([np.interp(launch + phase, time, value) for phase in phases]) > level
-    wrong = np.count_nonzero(samples != bits, axis=1)
-    clean = np.append(wrong == 0, False)
-    if not clean.any():
+    phases, samples = phase_samples(time, value, first, len(bits), period, latency, steps)
+    wrong = np.count_nonzero((samples > level) != bits, axis=1)
+    if not (wrong == 0).any():
         best = int(np.argmin(wrong))
         return int(wrong[best]), float(phases[best])
-    runs, start = [], None
-    for index, flag in enumerate(clean):
-        if flag and start is None:
-            start = index
-        elif not flag and start is not None:
-            runs.append((index - start, start, index - 1))
-            start = None
-    _, low, high = max(runs)
-    return 0, float(phases[(low + high) // 2])
+    return 0, float(phases[widest_run_centre(wrong == 0)])

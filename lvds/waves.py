@@ -38,3 +38,27 @@ def average(time, value, start, stop):
     points = np.concatenate([[start], time[inside], [stop]])
     values = np.interp(points, time, value)
     return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def phase_samples(time, value, first, count, period, latency, steps):
+    """(phases, samples) of value at each of latency * steps phases after the launch of bits
+    first to first + count - 1, bit k launched at k * period; samples[phase, bit]."""
+    launch = (first + np.arange(count)) * period
+    phases = np.arange(int(latency * steps)) * period / steps
+    check_window(time, launch[0], launch[-1] + phases[-1])
+    return phases, np.array([np.interp(launch + phase, time, value) for phase in phases])
+
+
+def widest_run_centre(flags):
+    """Index at the centre of the widest run of true flags, the later run of equal widths."""
+    runs, start = [], None
+    for index, flag in enumerate(np.append(flags, False)):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            runs.append((index - start, start, index - 1))
+            start = None
+    if not runs:
+        raise MeasureError("no flag is set, so there is no run to centre on")
+    _, low, high = max(runs)
+    return (low + high) // 2

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from lvds.waves import MeasureError, check_window
+from lvds.waves import MeasureError, check_window, phase_samples, widest_run_centre
 
 
 @dataclass
@@ -26,25 +26,11 @@ def eye(time, vdiff, bits, first, period, latency=3, steps=96):
     bits = np.asarray(bits, dtype=bool)
     if bits.all() or not bits.any():
         raise MeasureError("the judged bits hold only one level, so no eye can be measured")
-    launch = (first + np.arange(len(bits))) * period
-    phases = np.arange(int(latency * steps)) * period / steps
-    check_window(time, launch[0], launch[-1] + phases[-1])
-    samples = np.array([np.interp(launch + phase, time, vdiff) for phase in phases])
+    phases, samples = phase_samples(time, vdiff, first, len(bits), period, latency, steps)
     heights = samples[:, bits].min(axis=1) - samples[:, ~bits].max(axis=1)
     best = int(np.argmax(heights))
     wrong = np.count_nonzero((samples > 0) != bits, axis=1)
-    open_ = heights > 0
-    centre = int(np.argmin(wrong))
-    if open_.any():
-        runs, start = [], None
-        for index, flag in enumerate(np.append(open_, False)):
-            if flag and start is None:
-                start = index
-            elif not flag and start is not None:
-                runs.append((index - start, start, index - 1))
-                start = None
-        _, low, high = max(runs)
-        centre = (low + high) // 2
+    centre = widest_run_centre(heights > 0) if (heights > 0).any() else int(np.argmin(wrong))
     errors = int(wrong[centre])
     return Eye(float(heights[best]), float(phases[best]), float(phases[centre]), errors)
 
