@@ -222,8 +222,11 @@ carries about 1/1000 of the top current. An nfet mirror compares that current wi
 reference from lvds_bias, and the excess pulls VCTRL up, which holds the top current near
 10 mA for as long as the fault lasts. In normal operation the replica carries about a third of
 the reference, so the limit stays off. The short bench holds each output at 0 V through
-0.1 Ω in each data state and then shorts the outputs together, and the recovery bench releases
-a short and times the common mode's return. Their rows are in the fault table above.
+0.1 Ω in each data state and then shorts the outputs together. The recovery bench holds OUTP,
+the high output (data high), at 0 V, releases it and times the common mode's return. Their rows
+are in the fault table above. Recovery from a short of the low output takes longer, because the
+top source at its limit keeps the free output high through the load until the short is
+released. No bench of the project runs that case, so no figure is given for it.
 
 While EN is low the predriver holds both switch gates high, so both PMOS switches are off, and
 a 4/2 µm pfet in lvds_bridge pulls TOP down against the leakage of the lvt top source, to

@@ -169,10 +169,11 @@ low-swing mode (R29, R31 to R36) have no circuit yet and stand in the pending li
        pulls VCTRL up through 12 pull-up fingers, which limits the top current near 10 mA.
      - short ``short_circuit_current``: 8.77 to 14.51 mA added with either output at 0 V,
        ``short_circuit_differential``: 3.49 to 3.51 mA between the shorted outputs.
-       recovery ``short_recovery``: 38.6 to 62.6 ns. ``make crossings``: 14.5 mA or less at
-       the five points outside the signoff corners. dc ``limit_replica_ratio``: 0.27 to 0.33
-       over the corners and 0.38 or less in the 30 mismatch samples at each. stab, enable, kick
-       and the mismatch row were rerun with the limit drawn, and all stay met.
+       recovery ``short_recovery``, OUTP held at 0 V with data high and released: 38.6 to
+       62.6 ns. ``make crossings``: 14.5 mA or less at the five points outside the signoff
+       corners. dc ``limit_replica_ratio``: 0.27 to 0.33 over the corners and 0.38 or less in
+       the 30 mismatch samples at each. stab, enable, kick and the mismatch row were rerun with
+       the limit drawn, and all stay met.
    * - R20
      - With EN low and an output held at 0 V, the lvt top source leaks through the PMOS
        switch that is on, 72 µA at ff_hot. The outputs are not high-impedance when hot.

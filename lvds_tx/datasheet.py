@@ -77,7 +77,7 @@ FAULTS = [
     ("Short-circuit supply current", "short_circuit_current", "one output held at 0 V"),
     ("Short-circuit current, outputs shorted", "short_circuit_differential", "OUTP shorted to OUTN"),
     ("Supply current during a short, peak-to-peak", "short_supply_steady", "last 150 ns of each short, data static"),
-    ("Recovery after a short", "short_recovery", "VCM within 25 mV after the short is removed"),
+    ("Recovery after a short", "short_recovery", "OUTP, the high output (data high), held at 0 V and released, VCM within 25 mV"),
     ("Current limit replica ratio", "limit_replica_ratio", "replica over reference, normal operation"),
     ("Output current, disabled", "disabled_output_current", "EN low, output held at 0 V or VDD"),
 ]

@@ -39,7 +39,7 @@ The driver rows are those that a vendor's LVDS driver table gives, from the same
 | Supply current added with an output held at 0 V | at most 24 | 14.5 | mA | ff_hot |
 | Current between the outputs shorted together | at most 12 | 3.51 | mA | ff_hot |
 | Supply current peak-to-peak during a short | at most 0.5 | 0.013 | mA | ss_hot |
-| VCM within 25 mV after a short is released | at most 1000 | 62.6 | ns | ff_hot_low |
+| VCM within 25 mV after OUTP, the high output (data high), is held at 0 V and released | at most 1000 | 62.6 | ns | ff_hot_low |
 | Limit replica over its reference, normal operation, 30 mismatch samples a corner | at most 0.5 | 0.383 | | ss_cold sample 12 |
 | Output current with EN low, output at 0 V or VDD | at most 10 | 1.97 | µA | ff_hot_low |
 | Supply current with EN low, less IBIAS | at most 50 | 32.3 | µA | ff_hot |
@@ -217,7 +217,7 @@ Every bench feeds DATA, EN and VREF through 50 Ω with 100 ps edges, IBIAS as 50
 | enable | `settle_ns` from the disabled state, VCTRL and the supply current while disabled |
 | crossing | the A and B crossing against the equal dead-time point, and the skew at that level, for each edge direction |
 | short | the supply current added with OUTP and then OUTN held at 0 V in each data state, the current between the two outputs shorted together, and the supply ripple during each short |
-| recovery | `settle_ns` of VCM after OUTP held at 0 V is released |
+| recovery | `settle_ns` of VCM after OUTP, the high output (data high), is held at 0 V and released |
 | disabled | `ioz_ua`, the current into each output held at 0 V and at VDD with EN low |
 | kick | the VCTRL excursion and the common-mode step at one falling and one rising data edge |
 | vref_step | overshoot and 10 to 90 % rise of VCM after a 10 mV VREF step, a check of the loop's phase margin in the time domain on the extracted macro, where the stab bench cannot break the loop |
