@@ -164,7 +164,7 @@ make sim     # the layouts, then PRBS7 at 1 Gb/s at tt on the extracted macro: e
 make test    # the sizing tables, the layouts, the pytest tests and signoff run on every configuration in signoff/
 ```
 
-`.ci/run` installs the Debian and Python packages first and then runs `make test`. On a clean clone of revision dabd191 with an empty HOME it took 1699 s on 8 cores, of which the transmitter's whole-circuit rows took 977 s (the model bench is the longest run) and its two planted faults 94 s, and the receiver's rows 394 s (30 mismatch samples at each corner included) and its planted fault 10 s. Only this sentence changed after that run, and its worst figures of both configurations are those in the tables above.
+`.ci/run` installs the Debian and Python packages first and then runs `make test`. On a clean clone of revision dabd191 with an empty HOME it took 1699 s on 8 cores, of which the transmitter's whole-circuit rows took 977 s (the model bench is the longest run) and its two planted faults 94 s, and the receiver's rows 394 s (30 mismatch samples at each corner included) and its planted fault 10 s. Only this sentence changed after that run, and the worst figures that the tables above give for both configurations agree with it.
 
 Longer runs are make targets outside CI, whose results are recorded in the documents:
 
